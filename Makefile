@@ -31,7 +31,10 @@ clean:
 	rm -rf build
 
 # Synthesize the sequencer to kit cells
-sequencer: build/sequencer/sequencer.v
+sequencer: build/sequencer/sequencer.sp
 
-build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 	yosys -q -c scripts/synth.tcl
+
+build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/sequencer_spice.tcl
+	tclsh scripts/sequencer_spice.tcl

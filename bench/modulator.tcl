@@ -70,7 +70,8 @@ set handle [open $env(SIGNOFF_NETLIST) r]
 set netlist [read $handle]
 close $handle
 set parents {}
-foreach {cell path} [list resonator cells/resonator.sp sequencer build/sequencer/sequencer.sp \
+foreach {cell path} [list resonator cells/resonator.sp modulator cells/modulator.sp \
+                         sequencer build/sequencer/sequencer.sp \
                          mesring cells/mesring.sp] {
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
         if {![file readable [file join $root $path]]} {

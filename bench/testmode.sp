@@ -1,5 +1,6 @@
 mesring test mode
 .include $ROOT/cells/resonator.sp
+.include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp
 .param tone_amp=0 tone_phase=0 test_rise=2u

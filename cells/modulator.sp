@@ -1,0 +1,32 @@
+* mesring analog loop
+
+.subckt modulator VDD VSS INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPEN KICK CLR DA DB P1
+
+* bias and clocks
+Xbias VDD VSS IBIAS iba ibb bias
+Xclock VDD VSS CK1 CK2 P1 p1b p2 p2b p1e p1eb p2e p2eb sta stb clockgen
+
+* resonator core, path A holds in phi1 and path B in phi2
+Xcore VDD VSS INP INN VREFP VREFN VCM P1 p1b p2 p2b p1e p1eb p2e p2eb
++ suma sumab inputa inputab mida midab posa posab nega negab reseta resetab
++ sumb sumbb inputb inputbb midb midbb posb posbb negb negbb resetb resetbb
++ iba ibb outap outan outbp outbn resonator
+
+* comparators, each strobed after its path integrates
+Xcompa VDD VSS outap outan sta DA dab comparator
+Xcompb VDD VSS outbp outbn stb DB dbb comparator
+
+* feedback DACs
+Xdaca VDD VSS DA P1 p2 p2e OPEN KICK CLR openla kickla clrla
++ suma sumab inputa inputab mida midab posa posab nega negab reseta resetab dac
+Xdacb VDD VSS DB p2 P1 p1e OPEN KICK CLR openlb kicklb clrlb
++ sumb sumbb inputb inputbb midb midbb posb posbb negb negbb resetb resetbb dac
+
+* routes
+* 30 fF: decisions and controls cross from the comparators and the sequencer to the DACs
+XW0 DA VSS cparasitic c=30f
+XW1 DB VSS cparasitic c=30f
+XW2 OPEN VSS cparasitic c=30f
+XW3 KICK VSS cparasitic c=30f
+XW4 CLR VSS cparasitic c=30f
+.ends modulator
