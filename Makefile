@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/mesring.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
 .PHONY: all deps build test check main signoff clean
@@ -20,8 +21,11 @@ test:
 # Run the tests, then the whole sign-off
 check: build test signoff
 
+# Run every configuration, and fail if any of them fails
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "-- $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # Convert the -6 dBFS tone at typical and print its figures
 main: build

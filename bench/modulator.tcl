@@ -1,7 +1,7 @@
 # Modulator bench
 
 set root [pwd]
-foreach name {numbers wrdata demod stream} {
+foreach name {numbers wrdata demod stream supply} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -70,36 +70,45 @@ set handle [open $env(SIGNOFF_NETLIST) r]
 set netlist [read $handle]
 close $handle
 set parents {}
-foreach {cell path} [list resonator cells/resonator.sp modulator cells/modulator.sp \
-                         sequencer build/sequencer/sequencer.sp \
-                         mesring cells/mesring.sp] {
+foreach {cell path} [list resonator cells/resonator.sp modulator cells/modulator.sp] {
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
-        if {![file readable [file join $root $path]]} {
-            puts stderr "modulator: $path is missing; run make first"
-            exit 2
-        }
         lappend parents ".include [file join $root $path]"
     }
 }
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # Write the deck
+# The sequencer is clock-gated in normal operation and holds OPEN, KICK and CLR low, so tie cells stand in
+# for it here and its idle power comes from a run of its own below. It would double the device count.
 set deck [file join $folder modulator.sp]
 set handle [open $deck w]
 puts $handle "mesring modulator at -6 dBFS
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
+.include $stdcells
 [join $parents \n]
 .param tone_amp=$amplitude tone_phase=$tonePhase test_rise=1
 .include [file join $root bench stimulus.inc]
+
+* loop, idle controls and output drivers
+XLOOP VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 open kick clr da db p1 modulator
+XTIE0 open VDD 0 sg13g2_tielo
+XTIE1 kick VDD 0 sg13g2_tielo
+XTIE2 clr VDD 0 sg13g2_tielo
+XOUTA DOUTA da VDD 0 sg13g2_buf_2
+XOUTB DOUTB db VDD 0 sg13g2_buf_2
+Cdouta DOUTA 0 20f
+Cdoutb DOUTB 0 20f
+
 .options method=gear reltol=1e-4
-.save v(xdut.p1e) v(xdut.p2e) v(douta) v(doutb) i(vsupply)
+.save v(xloop.p1e) v(xloop.p2e) v(douta) v(doutb) i(vsupply)
 .tran 1n $tstop
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.txt v(xdut.p1e) v(xdut.p2e) v(douta) v(doutb) i(vsupply)
+wrdata [file join $folder modulator.txt] v(xloop.p1e) v(xloop.p2e) v(douta) v(doutb) i(vsupply)
 .endc
 .end"
 close $handle
@@ -124,8 +133,8 @@ if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small).*$} $
 # Build the stream
 set data [wrdata::read [file join $folder modulator.txt]]
 set times [wrdata::column $data time]
-set stream [stream::decisions $times [wrdata::column $data v(xdut.p1e)] \
-                [wrdata::column $data v(xdut.p2e)] [wrdata::column $data v(douta)] \
+set stream [stream::decisions $times [wrdata::column $data v(xloop.p1e)] \
+                [wrdata::column $data v(xloop.p2e)] [wrdata::column $data v(douta)] \
                 [wrdata::column $data v(doutb)] $vdd]
 set instants [dict get $stream instants]
 set bits [dict get $stream bits]
@@ -146,27 +155,84 @@ set result [demod::bitstream [lrange $bits $first [expr {$first + $window - 1}]]
 set expected [demod::iq [reference $instants $first $tonePhase]]
 set compared [demod::compare $result $expected]
 
-# Mean supply power over the window
+# Mean power of the loop over the window
 set startTime [lindex $instants $first]
 set endTime [lindex $instants [expr {$first + $window}]]
-set current [wrdata::column $data i(vsupply)]
-set charge 0.0
-set previousTime ""
-foreach t $times i $current {
-    if {$t >= $startTime && $t <= $endTime} {
-        if {$previousTime ne ""} {
-            set charge [expr {$charge + 0.5 * ($i + $previousCurrent) * ($t - $previousTime)}]
+set loopPower [supply::power $times [wrdata::column $data i(vsupply)] $startTime $endTime $vdd]
+
+# Run the idle sequencer on its own
+# It takes phi1 from a source with the clock generator's timing, and its controls must stay low.
+set sequencerNetlist [file join $root build sequencer sequencer.sp]
+if {![file readable $sequencerNetlist]} {
+    puts stderr "modulator: $sequencerNetlist is missing; run make first"
+    exit 2
+}
+set deck [file join $folder sequencer.sp]
+set handle [open $deck w]
+puts $handle "mesring sequencer, idle
+.include $env(SIGNOFF_HEADER)
+.include $stdcells
+.include $sequencerNetlist
+.param tone_amp=0 tone_phase=0 test_rise=1
+.include [file join $root bench stimulus.inc]
+
+* sequencer with the loads of the DAC latches
+XSEQ VDD 0 CK1 RST_N TEST da db open kick clr TDOA TDOB TVALID sequencer
+Vda da_src 0 PULSE(0 {vdd} {tstart+255n} {tedge} {tedge} {tck/2} {tck*2})
+Rda da_src da 1k
+Vdb db_src 0 PULSE(0 {vdd} {tstart+5n} {tedge} {tedge} {tck/2} {tck*2})
+Rdb db_src db 1k
+Copen open 0 40f
+Ckick kick 0 40f
+Cclr clr 0 40f
+Ctdoa TDOA 0 20f
+Ctdob TDOB 0 20f
+Ctvalid TVALID 0 20f
+
+.options method=gear reltol=1e-4
+.save v(open) v(kick) v(clr) i(vsupply)
+.tran 1n {tstart + 8 * tck}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $folder sequencer.txt] v(open) v(kick) v(clr) i(vsupply)
+.endc
+.end"
+close $handle
+if {[catch {exec ngspice -b $deck > [file join $folder sequencer.log] 2>@1} message]} {
+    puts stderr "modulator: ngspice failed on the sequencer: $message"
+    exit 1
+}
+set handle [open [file join $folder sequencer.log] r]
+set log [read $handle]
+close $handle
+if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small).*$} $log line]} {
+    puts stderr "modulator: ngspice reported on the sequencer: $line"
+    exit 1
+}
+set idle [wrdata::read [file join $folder sequencer.txt]]
+set idleTimes [wrdata::column $idle time]
+foreach control {open kick clr} {
+    foreach t $idleTimes level [wrdata::column $idle v($control)] {
+        if {$t > 2e-6 && $level > 0.1 * $vdd} {
+            puts stderr "modulator: the idle sequencer drives [string toupper $control] to $level V at $t s"
+            exit 1
         }
-        set previousTime $t
-        set previousCurrent $i
     }
 }
-set power [expr {-$charge / ($previousTime - $startTime) * $vdd * 1e6}]
+set idleEnd [lindex $idleTimes end]
+set sequencerPower [supply::power $idleTimes [wrdata::column $idle i(vsupply)] \
+                        [expr {$idleEnd - 4 * $tck}] $idleEnd $vdd]
+set power [expr {$loopPower + $sequencerPower}]
 
 puts [format "demod_magnitude = %.6g" [dict get $result magnitude]]
 puts [format "reference_magnitude = %.6g" [dict get $expected magnitude]]
 puts [format "demod_error_db = %.4f" [dict get $compared error_db]]
 puts [format "demod_component_error_db = %.4f" [dict get $compared component_db]]
 puts [format "demod_phase_error_deg = %.3f" [dict get $compared phase_deg]]
+puts [format "loop_power_uw = %.2f" $loopPower]
+puts [format "sequencer_power_uw = %.3f" $sequencerPower]
 puts [format "power_uw = %.2f" $power]
 puts [format "ngspice_s = %.1f" $elapsed]

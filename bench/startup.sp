@@ -5,10 +5,12 @@ mesring start-up from a supply ramp
 .include $ROOT/cells/mesring.sp
 .param tone_amp=0 tone_phase=0 test_rise=1
 .include $ROOT/bench/stimulus.inc
+.include $ROOT/bench/mesring.inc
+
 .options method=gear reltol=1e-4
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
-.save v(VDD) v(VCM) v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn)
+.save v(VDD) v(VCM) v(xdut.xloop.outap) v(xdut.xloop.outan) v(xdut.xloop.outbp) v(xdut.xloop.outbn)
 .tran 1n 13u
 
 .control
@@ -27,10 +29,10 @@ while k < count
   let t = tstart_c + k * tck_c / 2 + 235e-9
   meas tran sample_vdd find v(VDD) at=$&t
   meas tran sample_vcm find v(VCM) at=$&t
-  meas tran sample_ap find v(xdut.outap) at=$&t
-  meas tran sample_an find v(xdut.outan) at=$&t
-  meas tran sample_bp find v(xdut.outbp) at=$&t
-  meas tran sample_bn find v(xdut.outbn) at=$&t
+  meas tran sample_ap find v(xdut.xloop.outap) at=$&t
+  meas tran sample_an find v(xdut.xloop.outan) at=$&t
+  meas tran sample_bp find v(xdut.xloop.outbp) at=$&t
+  meas tran sample_bn find v(xdut.xloop.outbn) at=$&t
   let instant[k] = t
   let supply[k] = sample_vdd
   let vcm_pin[k] = sample_vcm

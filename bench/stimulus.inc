@@ -40,11 +40,3 @@ Vrst rst_src 0 PWL(0 0 {tstart+100n} 0 {tstart+100n+tedge} {vdd})
 Rrst rst_src RST_N 1k
 Vtest test_src 0 PWL(0 0 {test_rise} 0 {test_rise+tedge} {vdd})
 Rtest test_src TEST 1k
-
-* Device under test and its output loads
-XDUT VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 RST_N TEST DOUTA DOUTB TDOA TDOB TVALID mesring
-Cdouta DOUTA 0 20f
-Cdoutb DOUTB 0 20f
-Ctdoa TDOA 0 20f
-Ctdob TDOB 0 20f
-Ctvalid TVALID 0 20f

@@ -5,6 +5,8 @@ mesring test mode
 .include $ROOT/cells/mesring.sp
 .param tone_amp=0 tone_phase=0 test_rise=2u
 .include $ROOT/bench/stimulus.inc
+.include $ROOT/bench/mesring.inc
+
 .options method=gear reltol=1e-4
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
