@@ -1,0 +1,117 @@
+mesring path-to-path gain match
+.include $ROOT/cells/resonator.sp
+.include $ROOT/cells/modulator.sp
+
+* Timing
+* Each path is cleared, kicked once with the input at +xin, cleared for a period and kicked once at -xin.
+* Three cleared periods settle the OTA common modes to within a few mV, which moves no gain by 1e-4.
+.param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tctl=20n
+.param kick1=3 kick2={kick1+2}
+.param xin=0.15
+
+* Supply ramp through the package resistance
+Vsupply supply_src 0 PWL(0 0 {tramp} {vdd})
+Rsupply supply_src VDD 0.5
+
+* Two-phase clock with real edges
+Vck1 ck1_src 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {tck/2-tgap-tedge} {tck})
+Rck1 ck1_src CK1 50
+Vck2 ck2_src 0 PULSE(0 {vdd} {tstart+tck/2} {tedge} {tedge} {tck/2-tgap-tedge} {tck})
+Rck2 ck2_src CK2 50
+
+* References and their decoupling
+Vrefp refp_src 0 {vcm+vfs/2}
+Rrefp refp_src VREFP 10
+Crefp VREFP 0 100p
+Vrefn refn_src 0 {vcm-vfs/2}
+Rrefn refn_src VREFN 10
+Crefn VREFN 0 100p
+Vvcm vcm_src 0 {vcm}
+Rvcm vcm_src VCM 10
+Cvcm VCM 0 100p
+
+* Bias current drawn out of IBIAS, ramped with the supply
+Ibias IBIAS 0 PWL(0 0 {tramp} 10u)
+Rbias IBIAS 0 100meg
+
+* DC differential input, +xin for the first kick and -xin for the second
+.param tflip={tstart+(kick1+1)*tck+tck/2}
+Vinp inp_src 0 PWL(0 {vcm+xin/2} {tflip} {vcm+xin/2} {tflip+tedge} {vcm-xin/2})
+Rinp inp_src INP 200
+Vinn inn_src 0 PWL(0 {vcm-xin/2} {tflip} {vcm-xin/2} {tflip+tedge} {vcm+xin/2})
+Rinn inn_src INN 200
+
+* Controls, changed just after phi1 rises as the sequencer does
+* In a kicked period OPEN is low, so the bottom plates sample the input while the path holds, and
+* KICK forces the reference for y = +1 in the integration that follows, whatever the comparator says.
+.param on1={tstart+kick1*tck+tctl} off1={on1+tck}
+.param on2={tstart+kick2*tck+tctl} off2={on2+tck}
+Vclr clr_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
++ {on2} {vdd} {on2+tedge} 0 {off2} 0 {off2+tedge} {vdd})
+Rclr clr_src CLR 1k
+Vkick kick_src 0 PWL(0 0 {on1} 0 {on1+tedge} {vdd} {off1} {vdd} {off1+tedge} 0
++ {on2} 0 {on2+tedge} {vdd} {off2} {vdd} {off2+tedge} 0)
+Rkick kick_src KICK 1k
+Vopen open_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
++ {on2} {vdd} {on2+tedge} 0 {off2} 0 {off2+tedge} {vdd})
+Ropen open_src OPEN 1k
+
+* Analog loop and its loads
+* The decisions drive the output buffers and phi1 clocks the sequencer in the top cell.
+Xloop VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPEN KICK CLR DA DB P1 modulator
+Xouta DOUTA DA VDD 0 sg13g2_buf_2
+Xoutb DOUTB DB VDD 0 sg13g2_buf_2
+Cdouta DOUTA 0 20f
+Cdoutb DOUTB 0 20f
+Xseqclock p1_load P1 VDD 0 sg13g2_inv_1
+
+.options method=gear reltol=1e-4
+.csparam tstart_c={tstart}
+.csparam tck_c={tck}
+.csparam tgap_c={tgap}
+.csparam tedge_c={tedge}
+.csparam kick1_c={kick1}
+.csparam kick2_c={kick2}
+.save v(INP) v(INN) v(xloop.outap) v(xloop.outan) v(xloop.outbp) v(xloop.outbn)
+.tran 1n {tstart+(kick2+1)*tck+tck/2}
+
+.control
+set num_threads=1
+run
+
+* Sample the input at the end of path A's holding phase and each state at the end of its integration
+let xin = vector(2)
+let va = vector(2)
+let vb = vector(2)
+let kicks = vector(2)
+let kicks[0] = kick1_c
+let kicks[1] = kick2_c
+let k = 0
+while k < 2
+  let period = tstart_c + kicks[k] * tck_c
+  unlet sample_inp sample_inn sample_ap sample_an sample_bp sample_bn
+  let t = period + tck_c / 2 - tgap_c - 5e-9
+  meas tran sample_inp find v(INP) at=$&t
+  meas tran sample_inn find v(INN) at=$&t
+  let t = period + tck_c - tgap_c - tedge_c - 5e-9
+  meas tran sample_ap find v(xloop.outap) at=$&t
+  meas tran sample_an find v(xloop.outan) at=$&t
+  let t = period + tck_c + tck_c / 2 - tgap_c - tedge_c - 5e-9
+  meas tran sample_bp find v(xloop.outbp) at=$&t
+  meas tran sample_bn find v(xloop.outbn) at=$&t
+  let xin[k] = sample_inp - sample_inn
+  let va[k] = sample_ap - sample_an
+  let vb[k] = sample_bp - sample_bn
+  let k = k + 1
+end
+
+* Hand the samples to the post script
+setplot new
+let xin = tran1.xin
+let va = tran1.va
+let vb = tran1.vb
+set wr_singlescale
+set wr_vecnames
+wrdata match.txt xin va vb
+.endc
+.end
