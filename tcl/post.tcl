@@ -1,7 +1,7 @@
 # Bench post-processing
 
 set here [file dirname [file normalize [info script]]]
-foreach name {numbers wrdata ring match settle testmode} {
+foreach name {numbers wrdata ring match loop settle testmode} {
     source [file join $here $name.tcl]
 }
 
@@ -13,7 +13,7 @@ proc report {figures} {
 }
 
 if {[llength $argv] != 1 || ![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "usage: SIGNOFF_DIR=run-folder tclsh post.tcl ring|match|startup|testmode"
+    puts stderr "usage: SIGNOFF_DIR=run-folder tclsh post.tcl ring|match|loop|startup|testmode"
     exit 2
 }
 set folder $env(SIGNOFF_DIR)
@@ -27,6 +27,15 @@ switch -- [lindex $argv 0] {
         set data [wrdata::read [file join $folder match.txt]]
         report [match::figures [wrdata::column $data xin] [wrdata::column $data va] \
                     [wrdata::column $data vb]]
+    }
+    loop {
+        set data [wrdata::read [file join $folder loop.txt]]
+        set names {segment xa xb va vb level_a level_b supply}
+        set columns {}
+        foreach name $names {
+            lappend columns [wrdata::column $data $name]
+        }
+        report [loop::figures {*}$columns]
     }
     startup {
         set data [wrdata::read [file join $folder startup.txt]]
