@@ -33,7 +33,7 @@ proc ::loop::figures {segments inputsA inputsB statesA statesB levelsA levelsB s
         da $levelsA db $levelsB supply $supplies {
         set ya [decision $da $supply]
         set yb [decision $db $supply]
-        switch -- $segment {
+        switch -- [expr {$segment == 0 ? 0 : $segment == 1 ? 1 : $segment}] {
             0 {
                 set stateMax [expr {max($stateMax, abs($va), abs($vb))}]
                 incr idle

@@ -60,6 +60,18 @@ test right-polarity {an ideal loop with 0.1 V at fs/4 on a 0.4 V full scale read
         [expr {[dict get $figures loop_state_max_v] < 0.41}]
 } -result {-0.20 -0.40 1}
 
+test segment-printed {segments as ngspice prints them read as 0 and 1} -body {
+    set columns [benchColumns 0.1 1]
+    set printed [concat [lrepeat 10 0.0000000000e+00] [lrepeat 10 1.0000000000e+00]]
+    set figures [loop::figures {*}[lreplace $columns 0 0 $printed]]
+    format %.2f [dict get $figures loop_mean_ya]
+} -result -0.20
+
+test segment-unknown {a third segment fails} -body {
+    set columns [benchColumns 0.1 1]
+    loop::figures {*}[lreplace $columns 0 0 [lreplace [lindex $columns 0] 19 19 2.0]]
+} -returnCodes error -result {loop: unknown segment '2.0'}
+
 test input-inverted {an input branch of the wrong sign reads positive} -body {
     set figures [loop::figures {*}[benchColumns 0.1 -1]]
     expr {[dict get $figures loop_mean_ya] > 0.1 && [dict get $figures loop_mean_yb] > 0.1}
