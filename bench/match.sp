@@ -74,8 +74,8 @@ Xseqclock p1_load P1 VDD 0 sg13g2_inv_1
 .csparam kick2_c={kick2}
 .save v(INP) v(INN) v(xloop.outap) v(xloop.outan) v(xloop.outbp) v(xloop.outbn)
 
-* A 10 ns step limit halves the run time against 1 ns and moves the mismatch by 0.002%.
-.tran 10n {tstart+(kick2+1)*tck+tck/2}
+* Keep the 1 ns step limit: with 10 ns, two of five mismatch samples stopped with 'Timestep too small'.
+.tran 1n {tstart+(kick2+1)*tck+tck/2}
 
 .control
 set num_threads=1
