@@ -5,7 +5,6 @@ mesring closed-loop polarity
 * Timing
 * The loop closes from a cleared state twice, for ten updates of each path every time: first with
 * the input at VCM, then with a square wave at fs/4 that each path samples as +xin, -xin, +xin...
-* The vectors of the samples must not take a node's name (da, db), or v() would read them instead.
 * A DC input would not do for the second run, because DC is where the noise transfer peaks (1 + z^-2
 * is 2 there) and the decisions keep whatever sign the cleared state gave the first one.
 .param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tctl=20n
@@ -87,6 +86,7 @@ run
 * Sample every update of both runs
 * Path A updates in phi2 of period p and its decision is read before CK1 falls in period p+1.
 * Path B samples in phi2 of p, updates in phi1 of p+1, and its decision is read before CK1 rises in p+2.
+* The vectors of the samples must not take a node's name (da, db), or v() would read them instead.
 let count = 2 * updates_c
 let segment = vector(count)
 let xa = vector(count)
