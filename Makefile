@@ -5,7 +5,7 @@ CONFIG := signoff/mesring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps build test check main signoff clean
+.PHONY: all deps build test check main signoff clean switch-sweep
 
 all: build
 
@@ -42,3 +42,7 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 
 build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/sequencer_spice.tcl
 	tclsh scripts/sequencer_spice.tcl
+
+# Sweep the resonator switches at the slow and fast corners
+switch-sweep:
+	tclsh tcl/switches.tcl ss_cold ff_hot
