@@ -1,0 +1,204 @@
+mesring free-ringing resonator, loop open
+.include $ROOT/cells/resonator.sp
+.include $ROOT/cells/modulator.sp
+
+* Timing
+* The controls change 15 ns after CK1 rises, just after phi1, as the sequencer launches them.
+.param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tlaunch=15n
+.param nclear=6 nring=32
+.param tclear={tstart+nclear*tck+tlaunch}
+
+* Supply ramp through the package resistance
+Vsupply supply_src 0 PWL(0 0 {tramp} {vdd})
+Rsupply supply_src VDD 0.5
+
+* Two-phase clock with real edges
+* The flat stretches carry a PWL point every 0.5 ns for 15 ns after each edge. The waveform is that of a
+* pulse, but ngspice then restarts at first order with short steps through every phase edge, as it does
+* at a source's corner. Without the points it carries second-order steps of up to 1 ns into the edges
+* that the clock generator makes and stops there with 'Timestep too small'.
+.param rise1={tstart} fall1={tstart+tck/2-tgap} rise2={tstart+tck/2} fall2={tstart+tck-tgap}
+Vck1 ck1_src 0 PWL(0 0 {rise1} 0 {rise1+tedge} {vdd} {rise1+1.5n} {vdd} {rise1+2n} {vdd} {rise1+2.5n} {vdd} {rise1+3n} {vdd} {rise1+3.5n} {vdd}
++ {rise1+4n} {vdd} {rise1+4.5n} {vdd} {rise1+5n} {vdd} {rise1+5.5n} {vdd} {rise1+6n} {vdd} {rise1+6.5n} {vdd} {rise1+7n} {vdd} {rise1+7.5n} {vdd}
++ {rise1+8n} {vdd} {rise1+8.5n} {vdd} {rise1+9n} {vdd} {rise1+9.5n} {vdd} {rise1+10n} {vdd} {rise1+10.5n} {vdd} {rise1+11n} {vdd} {rise1+11.5n} {vdd}
++ {rise1+12n} {vdd} {rise1+12.5n} {vdd} {rise1+13n} {vdd} {rise1+13.5n} {vdd} {rise1+14n} {vdd} {rise1+14.5n} {vdd} {rise1+15n} {vdd} {fall1} {vdd}
++ {fall1+tedge} 0 {fall1+1.5n} 0 {fall1+2n} 0 {fall1+2.5n} 0 {fall1+3n} 0 {fall1+3.5n} 0 {fall1+4n} 0 {fall1+4.5n} 0
++ {fall1+5n} 0 {fall1+5.5n} 0 {fall1+6n} 0 {fall1+6.5n} 0 {fall1+7n} 0 {fall1+7.5n} 0 {fall1+8n} 0 {fall1+8.5n} 0
++ {fall1+9n} 0 {fall1+9.5n} 0 {fall1+10n} 0 {fall1+10.5n} 0 {fall1+11n} 0 {fall1+11.5n} 0 {fall1+12n} 0 {fall1+12.5n} 0
++ {fall1+13n} 0 {fall1+13.5n} 0 {fall1+14n} 0 {fall1+14.5n} 0 {fall1+15n} 0 {rise1+tck} 0) r={rise1}
+Rck1 ck1_src CK1 50
+Vck2 ck2_src 0 PWL(0 0 {rise2} 0 {rise2+tedge} {vdd} {rise2+1.5n} {vdd} {rise2+2n} {vdd} {rise2+2.5n} {vdd} {rise2+3n} {vdd} {rise2+3.5n} {vdd}
++ {rise2+4n} {vdd} {rise2+4.5n} {vdd} {rise2+5n} {vdd} {rise2+5.5n} {vdd} {rise2+6n} {vdd} {rise2+6.5n} {vdd} {rise2+7n} {vdd} {rise2+7.5n} {vdd}
++ {rise2+8n} {vdd} {rise2+8.5n} {vdd} {rise2+9n} {vdd} {rise2+9.5n} {vdd} {rise2+10n} {vdd} {rise2+10.5n} {vdd} {rise2+11n} {vdd} {rise2+11.5n} {vdd}
++ {rise2+12n} {vdd} {rise2+12.5n} {vdd} {rise2+13n} {vdd} {rise2+13.5n} {vdd} {rise2+14n} {vdd} {rise2+14.5n} {vdd} {rise2+15n} {vdd} {fall2} {vdd}
++ {fall2+tedge} 0 {fall2+1.5n} 0 {fall2+2n} 0 {fall2+2.5n} 0 {fall2+3n} 0 {fall2+3.5n} 0 {fall2+4n} 0 {fall2+4.5n} 0
++ {fall2+5n} 0 {fall2+5.5n} 0 {fall2+6n} 0 {fall2+6.5n} 0 {fall2+7n} 0 {fall2+7.5n} 0 {fall2+8n} 0 {fall2+8.5n} 0
++ {fall2+9n} 0 {fall2+9.5n} 0 {fall2+10n} 0 {fall2+10.5n} 0 {fall2+11n} 0 {fall2+11.5n} 0 {fall2+12n} 0 {fall2+12.5n} 0
++ {fall2+13n} 0 {fall2+13.5n} 0 {fall2+14n} 0 {fall2+14.5n} 0 {fall2+15n} 0 {rise2+tck} 0) r={rise2}
+Rck2 ck2_src CK2 50
+
+* References and their decoupling
+Vrefp refp_src 0 {vcm+vfs/2}
+Rrefp refp_src VREFP 10
+Crefp VREFP 0 100p
+Vrefn refn_src 0 {vcm-vfs/2}
+Rrefn refn_src VREFN 10
+Crefn VREFN 0 100p
+Vvcm vcm_src 0 {vcm}
+Rvcm vcm_src VCM 10
+Cvcm VCM 0 100p
+
+* Bias current drawn out of IBIAS, ramped with the supply
+Ibias IBIAS 0 PWL(0 0 {tramp} 10u)
+Rbias IBIAS 0 100meg
+
+* Input held at VCM through the source resistance
+Vin in_src 0 {vcm}
+Rinp in_src INP 200
+Rinn in_src INN 200
+
+* Loop open throughout, cleared from power-up, then one kicked period
+Vopen open_src 0 PWL(0 0 {tramp} {vdd})
+Ropen open_src OPEN 1k
+Vclr clr_src 0 PWL(0 0 {tramp} {vdd} {tclear} {vdd} {tclear+tedge} 0)
+Rclr clr_src CLR 1k
+Vkick kick_src 0 PWL(0 0 {tclear} 0 {tclear+tedge} {vdd} {tclear+tck} {vdd} {tclear+tck+tedge} 0)
+Rkick kick_src KICK 1k
+
+* Device under test and its next stages
+XDUT VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPEN KICK CLR DA DB P1 modulator
+Xouta douta DA VDD 0 sg13g2_buf_2
+Xoutb doutb DB VDD 0 sg13g2_buf_2
+Cdouta douta 0 20f
+Cdoutb doutb 0 20f
+Cp1 P1 0 20f
+
+.options method=gear reltol=1e-4
+.csparam tstart_c={tstart}
+.csparam tck_c={tck}
+.csparam tclear_c={tclear}
+.csparam nclear_c={nclear}
+.csparam nring_c={nring}
+.save v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn)
++ v(xdut.xcore.sumap) v(xdut.xcore.suman) v(xdut.xcore.sumbp) v(xdut.xcore.sumbn)
+.tran 1n {tclear+(nring+2)*tck}
+
+.control
+set num_threads=1
+run
+rusage time
+
+* Stop when the transient ended early
+let tend = tclear_c + (nring_c + 2) * tck_c
+let reached = tran1.time[length(tran1.time) - 1]
+if reached < tend - 1n
+  echo "ring: the transient stopped at $&reached s"
+  quit 1
+end
+
+* Sample each path at the end of its integrating (phase 0) and holding (phase 1) phases, and 10 and 20 ns before
+* Path A integrates in phi2 and path B in phi1, so B's kicked update comes half a period after A's.
+let count = nring_c
+let ring_a = vector(count)
+let ring_b = vector(count)
+let hold_a = vector(count)
+let hold_b = vector(count)
+let summing_a = vector(count)
+let summing_b = vector(count)
+let summing_hold_a = vector(count)
+let summing_hold_b = vector(count)
+let settle_a = vector(count)
+let settle_b = vector(count)
+let settle_hold_a = vector(count)
+let settle_hold_b = vector(count)
+let missing = 0
+let k = 0
+while k < count
+  let end_a = tstart_c + (nclear_c + k + 0.5) * tck_c + 244n
+  let end_b = tstart_c + (nclear_c + k + 1) * tck_c + 244n
+  foreach path a b
+    let phase = 0
+    while phase < 2
+      let state = vector(3)
+      let j = 0
+      while j < 3
+        let t = end_{$path} - (2 - j) * 10n + phase * tck_c / 2
+        let vp = 1e3
+        let vn = 1e3
+        meas tran vp find v(xdut.out{$path}p) at=$&t
+        meas tran vn find v(xdut.out{$path}n) at=$&t
+        if vp > 10 or vn > 10
+          let missing = missing + 1
+        end
+        let state[j] = vp - vn
+        let j = j + 1
+      end
+
+      * Extrapolate the settling left at the end of the phase from the last two 10 ns steps
+      let last = state[2] - state[1]
+      let before = state[1] - state[0]
+      let ratio = 0.95
+      if abs(before) > 1e-9
+        let ratio = last / before
+      end
+      if ratio < 0 or ratio > 0.95
+        let ratio = 0.95
+      end
+      let left = abs(last * ratio / (1 - ratio))
+      if phase = 0
+        let ring_{$path}[k] = state[2]
+        let previous = 0
+        if k > 0
+          let previous = hold_{$path}[k - 1]
+        end
+        let settle_{$path}[k] = left / abs(state[2] - previous)
+      else
+        let hold_{$path}[k] = state[2]
+        let settle_hold_{$path}[k] = left / abs(state[2])
+      end
+      let phase = phase + 1
+    end
+
+    * Summing-node error at the end of the integration and of the holding phase
+    let phase = 0
+    while phase < 2
+      let t = end_{$path} + phase * tck_c / 2
+      let sp = 1e3
+      let sn = 1e3
+      meas tran sp find v(xdut.xcore.sum{$path}p) at=$&t
+      meas tran sn find v(xdut.xcore.sum{$path}n) at=$&t
+      if sp > 10 or sn > 10
+        let missing = missing + 1
+      end
+      if phase = 0
+        let summing_{$path}[k] = sp - sn
+      else
+        let summing_hold_{$path}[k] = sp - sn
+      end
+      let phase = phase + 1
+    end
+  end
+  let k = k + 1
+end
+if missing > 0
+  echo "ring: $&missing samples were not found"
+  quit 1
+end
+
+* Print the worst settling errors, the kicked update excluded
+let last = count - 1
+let settle_integrate = 100 * max(vecmax(settle_a[1,last]), vecmax(settle_b[1,last]))
+let settle_hold = 100 * max(vecmax(settle_hold_a), vecmax(settle_hold_b))
+echo "settling_integrate_pct = $&settle_integrate"
+echo "settling_hold_pct = $&settle_hold"
+
+* Hand the samples to the post script
+setplot new
+foreach name ring_a ring_b hold_a hold_b summing_a summing_b summing_hold_a summing_hold_b settle_a settle_b settle_hold_a settle_hold_b
+  let $name = tran1.$name
+end
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt ring_a ring_b hold_a hold_b summing_a summing_b summing_hold_a summing_hold_b settle_a settle_b settle_hold_a settle_hold_b
+.endc
+.end
