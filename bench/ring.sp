@@ -15,8 +15,9 @@ Rsupply supply_src VDD 0.5
 * Two-phase clock with real edges
 * The flat stretches carry a PWL point every 0.5 ns for 15 ns after each edge. The waveform is that of a
 * pulse, but ngspice then restarts at first order with short steps through every phase edge, as it does
-* at a source's corner. Without the points it carries second-order steps of up to 1 ns into the edges
-* that the clock generator makes and stops there with 'Timestep too small'.
+* at a source's corner. Without the points it carried second-order steps of up to 1 ns into the edges
+* that the clock generator makes and stopped there with 'Timestep too small' within 6.5 us at ss_cold and
+* ff_hot. With them both corners ran to the end, but a tt run still stopped 0.35 ns into a CK1 fall.
 .param rise1={tstart} fall1={tstart+tck/2-tgap} rise2={tstart+tck/2} fall2={tstart+tck-tgap}
 Vck1 ck1_src 0 PWL(0 0 {rise1} 0 {rise1+tedge} {vdd} {rise1+1.5n} {vdd} {rise1+2n} {vdd} {rise1+2.5n} {vdd} {rise1+3n} {vdd} {rise1+3.5n} {vdd}
 + {rise1+4n} {vdd} {rise1+4.5n} {vdd} {rise1+5n} {vdd} {rise1+5.5n} {vdd} {rise1+6n} {vdd} {rise1+6.5n} {vdd} {rise1+7n} {vdd} {rise1+7.5n} {vdd}
