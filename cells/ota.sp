@@ -1,5 +1,13 @@
-* ota
+* Fully differential Miller OTA
+
+* The common-mode sense is a subcircuit of its own, so the OTA testbench can open the
+* common-mode loop at ctrl. The amplifier and the sense are always used together.
 .subckt ota VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B
+Xamplifier VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B ctrl ota_core
+Xsense VDD VSS OUTP OUTN VCM ctrl P1 P1B P2 P2B ota_sense
+.ends ota
+
+.subckt ota_core VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B ctrl
 
 * bias from IB
 * 5 fingers of 1u/2u: 0.5 uA each, every mirror below counts in these fingers
@@ -99,9 +107,11 @@ XSR2AN r2an P2B vph VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XSR2BN r2bn P2 vnl VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSR2CN r2an P1B v1n VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSR2DN r2bn P1 ngn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends ota_core
 
-* common-mode sense
-* 0.1 pF sense per side
+.subckt ota_sense VDD VSS OUTP OUTN VCM ctrl P1 P1B P2 P2B
+
+* sense capacitors
 XCSP ctrl OUTP cap_cmim w=8.1u l=8.1u
 XCSN ctrl OUTN cap_cmim w=8.1u l=8.1u
 
@@ -146,4 +156,4 @@ XT2EN s2on P1 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XT2FN s2on P1B OUTN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XT2GN s2cn P1 ctrl VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XT2HN s2cn P1B ctrl VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends ota
+.ends ota_sense
