@@ -4,7 +4,7 @@ OTA loop gain, phase margins and noise under the resonator load
 * for the small-signal runs, and clocked for the transient that sets the DC of the floating nodes.
 .param hold=1 integ=0 clear=0
 .param dmv=0 dmi=0 cmv=0 cmi=0 noise_in=0 swing=0
-.param cm_offset=0 shift_offset=0
+.param cm_offset=0 shift_offset=0 clocked=0
 .param tck=500n tedge=1n
 .param big=1meg
 
@@ -33,22 +33,23 @@ Ibias ibias 0 10u
 Xbias vdd 0 ibias iba ibb bias
 
 * Switch gates
-* Each source holds the state's level for .op, .ac and .noise, and clocks path A's holding phase
-* phi1 and integrating phase phi2 in the transient, with 9 ns gaps and 1 ns edges.
-Vp1 p1_src 0 dc {vdd*(hold+clear)} PULSE({vdd} 0 {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
-Vp1b p1b_src 0 dc {vdd*(1-hold-clear)} PULSE(0 {vdd} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
-Vp2 p2_src 0 dc {vdd*integ} PULSE(0 {vdd} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
-Vp2b p2b_src 0 dc {vdd*(1-integ)} PULSE({vdd} 0 {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
-Vp1e p1e_src 0 dc {vdd*(hold+clear)} PULSE({vdd} 0 {tck/2-7n} {tedge} {tedge} {tck/2+13n} {tck})
-Vp1eb p1eb_src 0 dc {vdd*(1-hold-clear)} PULSE(0 {vdd} {tck/2-7n} {tedge} {tedge} {tck/2+13n} {tck})
-Vsum sum_src 0 dc {vdd*integ} PULSE(0 {vdd} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
-Vsumb sumb_src 0 dc {vdd*(1-integ)} PULSE({vdd} 0 {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+* Each source holds the state's level for .op, .ac and .noise. With clocked = 1 it clocks path
+* A's holding phase phi1 and integrating phase phi2 instead, with 9 ns gaps and 1 ns edges.
+.param lhold={vdd*(hold+clear)} linteg={vdd*integ}
+Vp1 p1_src 0 dc {lhold} PULSE({clocked*vdd+(1-clocked)*lhold} {(1-clocked)*lhold} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
+Vp1b p1b_src 0 dc {(vdd-lhold)} PULSE({(1-clocked)*(vdd-lhold)} {clocked*vdd+(1-clocked)*(vdd-lhold)} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
+Vp2 p2_src 0 dc {linteg} PULSE({(1-clocked)*linteg} {clocked*vdd+(1-clocked)*linteg} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+Vp2b p2b_src 0 dc {(vdd-linteg)} PULSE({clocked*vdd+(1-clocked)*(vdd-linteg)} {(1-clocked)*(vdd-linteg)} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+Vp1e p1e_src 0 dc {lhold} PULSE({clocked*vdd+(1-clocked)*lhold} {(1-clocked)*lhold} {tck/2-7n} {tedge} {tedge} {tck/2+13n} {tck})
+Vp1eb p1eb_src 0 dc {(vdd-lhold)} PULSE({(1-clocked)*(vdd-lhold)} {clocked*vdd+(1-clocked)*(vdd-lhold)} {tck/2-7n} {tedge} {tedge} {tck/2+13n} {tck})
+Vsum sum_src 0 dc {linteg} PULSE({(1-clocked)*linteg} {clocked*vdd+(1-clocked)*linteg} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+Vsumb sumb_src 0 dc {(vdd-linteg)} PULSE({clocked*vdd+(1-clocked)*(vdd-linteg)} {(1-clocked)*(vdd-linteg)} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+Vinput input_src 0 dc {lhold} PULSE({clocked*vdd+(1-clocked)*lhold} {(1-clocked)*lhold} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
+Vinputb inputb_src 0 dc {(vdd-lhold)} PULSE({(1-clocked)*(vdd-lhold)} {clocked*vdd+(1-clocked)*(vdd-lhold)} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
+Vmid mid_src 0 dc {linteg} PULSE({(1-clocked)*linteg} {clocked*vdd+(1-clocked)*linteg} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+Vmidb midb_src 0 dc {(vdd-linteg)} PULSE({clocked*vdd+(1-clocked)*(vdd-linteg)} {(1-clocked)*(vdd-linteg)} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
 Vreset reset_src 0 dc {vdd*clear}
 Vresetb resetb_src 0 dc {vdd*(1-clear)}
-Vinput input_src 0 dc {vdd*(hold+clear)} PULSE({vdd} 0 {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
-Vinputb inputb_src 0 dc {vdd*(1-hold-clear)} PULSE(0 {vdd} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
-Vmid mid_src 0 dc {vdd*integ} PULSE(0 {vdd} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
-Vmidb midb_src 0 dc {vdd*(1-integ)} PULSE({vdd} 0 {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
 Vpos pos_src 0 dc 0
 Vposb posb_src 0 dc {vdd}
 Rp1 p1_src p1 50
@@ -81,24 +82,29 @@ Ibreakp 0 outp dc 0 ac {dmi+cmi}
 Ibreakn 0 outn dc 0 ac {cmi-dmi}
 
 * DC paths
-* Each inductor closes a loop or sets a switched node for DC only. The sense node follows the
-* output common mode and each NMOS output gate follows its level shift, with the offsets that
-* the clocked transient settles to. In the transient each source follows its own node instead,
-* so the inductors carry no current there. The swing and the offsets are independent sources,
-* so that source stepping scales them with the supply.
+* Each resistor closes a loop or sets a switched node for DC. The sense node follows the output
+* common mode and each NMOS output gate follows its level shift, with the offsets that the
+* clocked transient settles to. The swing and the offsets are independent sources, so that
+* source stepping scales them with the supply. In the transient each source follows its own
+* node from 2 ns on, so the resistors carry no current there.
+* Resistors and not inductors: at ss_cold the kit's models need ngspice's transient fallback
+* for the operating point, and only resistors settle there. At the loop crossings 1 MOhm is
+* at most 2% of the impedance that it shunts, and every path carries the signal of the node
+* that it shunts.
 Vswing swing 0 dc {swing}
 Vsenseoffset sense_offset 0 dc {cm_offset}
 Vshiftoffset shift_offset 0 dc {shift_offset}
-Bsump sump_dc 0 V=time>0 ? v(sump) : v(outp)-v(swing)
-Lsump sump_dc sump {big}
-Bsumn sumn_dc 0 V=time>0 ? v(sumn) : v(outn)+v(swing)
-Lsumn sumn_dc sumn {big}
-Bsense sense_dc 0 V=time>0 ? v(ctrl) : (v(outp)+v(outn))/2+v(sense_offset)
-Lsense sense_dc ctrl {big}
-Bshiftp shiftp_dc 0 V=time>0 ? v(xcore.ngp) : v(xcore.v1p)-v(xcore.vph)+v(xcore.vnl)+v(shift_offset)
-Lshiftp shiftp_dc xcore.ngp {big}
-Bshiftn shiftn_dc 0 V=time>0 ? v(xcore.ngn) : v(xcore.v1n)-v(xcore.vph)+v(xcore.vnl)+v(shift_offset)
-Lshiftn shiftn_dc xcore.ngn {big}
+Vfollow follow 0 dc 0 PWL(0 0 1n 0 2n 1)
+Bsump sump_dc 0 V=v(follow)>0.5 ? v(sump) : v(outp)-v(swing)
+Rsump sump_dc sump {big}
+Bsumn sumn_dc 0 V=v(follow)>0.5 ? v(sumn) : v(outn)+v(swing)
+Rsumn sumn_dc sumn {big}
+Bsense sense_dc 0 V=v(follow)>0.5 ? v(ctrl) : (v(outp)+v(outn))/2+v(sense_offset)
+Rsense sense_dc ctrl {big}
+Bshiftp shiftp_dc 0 V=v(follow)>0.5 ? v(xcore.ngp) : v(xcore.v1p)-v(xcore.vph)+v(xcore.vnl)+v(shift_offset)
+Rshiftp shiftp_dc xcore.ngp {big}
+Bshiftn shiftn_dc 0 V=v(follow)>0.5 ? v(xcore.ngn) : v(xcore.v1n)-v(xcore.vph)+v(xcore.vnl)+v(shift_offset)
+Rshiftn shiftn_dc xcore.ngn {big}
 
 * Integrating capacitors CF
 XCFP1 sump outp cap_cmim w=18.2u l=18.2u
@@ -185,18 +191,18 @@ XW4 outn 0 cparasitic c=20f
 * Path B's OTA loads the other bias output
 * It holds in phi2 and sits in unity feedback with 2 pF on each output, DC paths as above.
 Xotab vdd 0 binp binn bop bon vcm ibb p2 p2b p1 p1b ota
-Bbp bp_dc 0 V=time>0 ? v(binn) : v(bop)
-Lbp bp_dc binn {big}
-Bbn bn_dc 0 V=time>0 ? v(binp) : v(bon)
-Lbn bn_dc binp {big}
+Bbp bp_dc 0 V=v(follow)>0.5 ? v(binn) : v(bop)
+Rbp bp_dc binn {big}
+Bbn bn_dc 0 V=v(follow)>0.5 ? v(binp) : v(bon)
+Rbn bn_dc binp {big}
 XCBP bop 0 cap_cmim w=25.7u l=25.7u
 XCBN bon 0 cap_cmim w=25.7u l=25.7u
-Bsenseb senseb_dc 0 V=time>0 ? v(xotab.ctrl) : (v(bop)+v(bon))/2+v(sense_offset)
-Lsenseb senseb_dc xotab.ctrl {big}
-Bshiftbp shiftbp_dc 0 V=time>0 ? v(xotab.xamplifier.ngp) : v(xotab.xamplifier.v1p)-v(xotab.xamplifier.vph)+v(xotab.xamplifier.vnl)+v(shift_offset)
-Lshiftbp shiftbp_dc xotab.xamplifier.ngp {big}
-Bshiftbn shiftbn_dc 0 V=time>0 ? v(xotab.xamplifier.ngn) : v(xotab.xamplifier.v1n)-v(xotab.xamplifier.vph)+v(xotab.xamplifier.vnl)+v(shift_offset)
-Lshiftbn shiftbn_dc xotab.xamplifier.ngn {big}
+Bsenseb senseb_dc 0 V=v(follow)>0.5 ? v(xotab.ctrl) : (v(bop)+v(bon))/2+v(sense_offset)
+Rsenseb senseb_dc xotab.ctrl {big}
+Bshiftbp shiftbp_dc 0 V=v(follow)>0.5 ? v(xotab.xamplifier.ngp) : v(xotab.xamplifier.v1p)-v(xotab.xamplifier.vph)+v(xotab.xamplifier.vnl)+v(shift_offset)
+Rshiftbp shiftbp_dc xotab.xamplifier.ngp {big}
+Bshiftbn shiftbn_dc 0 V=v(follow)>0.5 ? v(xotab.xamplifier.ngn) : v(xotab.xamplifier.v1n)-v(xotab.xamplifier.vph)+v(xotab.xamplifier.vnl)+v(shift_offset)
+Rshiftbn shiftbn_dc xotab.xamplifier.ngn {big}
 
 .options method=gear reltol=1e-4
 
@@ -209,28 +215,46 @@ set num_threads=1
 set failures = ( )
 
 * Settle the clocked circuit
-* The transient starts from the held holding state and clocks every switch for six periods.
-tran 1n 3u
-let sense_error = v(ctrl) - (v(outp)+v(outn))/2
-let shift_error = v(xcore.ngp) - v(xcore.v1p) + v(xcore.vph) - v(xcore.vnl)
-meas tran sense_late avg sense_error from=2.5u to=3u
-meas tran sense_early avg sense_error from=2u to=2.5u
-meas tran shift_late avg shift_error from=2.5u to=3u
-meas tran shift_early avg shift_error from=2u to=2.5u
-meas tran supply_mean avg i(vmeter) from=2u to=3u
-let drift = max(abs(sense_late - sense_early), abs(shift_late - shift_early))
-if drift > 1m
-  echo "ota: the clocked transient still drifts by $&drift V a period"
+* Each pass starts from the held holding state with the offsets of the pass before and clocks
+* every switch for six periods. The level shift takes a few passes at ss_cold.
+set settled = 0
+set passes = 0
+alterparam clocked = 1
+repeat 4
+  if $settled = 0
+    reset
+    tran 1n 3u
+    let sense_error = v(ctrl) - (v(outp)+v(outn))/2
+    let shift_error = v(xcore.ngp) - v(xcore.v1p) + v(xcore.vph) - v(xcore.vnl)
+    meas tran sense_late avg sense_error from=2.5u to=3u
+    meas tran sense_early avg sense_error from=2u to=2.5u
+    meas tran shift_late avg shift_error from=2.5u to=3u
+    meas tran shift_early avg shift_error from=2u to=2.5u
+    meas tran supply_mean avg i(vmeter) from=2u to=3u
+    let drift = max(abs(sense_late - sense_early), abs(shift_late - shift_early))
+    alterparam cm_offset = $&sense_late
+    alterparam shift_offset = $&shift_late
+    let sense_offset_mv = sense_late*1e3
+    let shift_offset_mv = shift_late*1e3
+    let supply_clocked_ua = supply_mean*1e6
+    let drift_mv = drift*1e3
+    set sense_offset_mv = "$&sense_offset_mv"
+    set shift_offset_mv = "$&shift_offset_mv"
+    set supply_clocked_ua = "$&supply_clocked_ua"
+    set drift_mv = "$&drift_mv"
+    let passes = $passes + 1
+    set passes = "$&passes"
+    echo "ota: clocked pass $passes drifts by $drift_mv mV a period"
+    if drift < 1m
+      set settled = 1
+    end
+  end
+end
+alterparam clocked = 0
+if $settled = 0
+  echo "ota: the clocked transient has not settled"
   set failures = ( $failures settling )
 end
-let sense_offset_mv = sense_late*1e3
-let shift_offset_mv = shift_late*1e3
-let supply_clocked_ua = supply_mean*1e6
-set sense_offset_mv = "$&sense_offset_mv"
-set shift_offset_mv = "$&shift_offset_mv"
-set supply_clocked_ua = "$&supply_clocked_ua"
-alterparam cm_offset = $&sense_late
-alterparam shift_offset = $&shift_late
 
 * Repeat the holding state's operating point at two gmin values
 reset
@@ -441,6 +465,7 @@ echo "sum_cm_clear_v = $&sum_cm_clear_v"
 echo "supply_ua = $&supply_ua"
 echo "supply_clocked_ua = $supply_clocked_ua"
 echo "sense_offset_mv = $sense_offset_mv"
+echo "clocked_passes = $passes"
 echo "shift_offset_mv = $shift_offset_mv"
 echo "dc_gain_db = $&dc_gain_db"
 echo "gain_swing_db = $&gain_swing_db"

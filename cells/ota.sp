@@ -12,8 +12,8 @@ Xsense VDD VSS OUTP OUTN VCM ctrl P1 P1B P2 P2B ota_sense
 * bias from IB
 * 5 fingers of 1u/2u: 0.5 uA each, every mirror below counts in these fingers
 XMB0 IB IB VSS VSS sg13_lv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-* 13 fingers: 6 uA for the pair plus the 0.5 uA of the cascode bias
-XMT tail IB VSS VSS sg13_lv_nmos w=13u l=2u ng=13 as=2.62p ad=2.62p ps=19.24u pd=19.24u
+* 12 fingers: 6 uA for the pair
+XMT tail IB VSS VSS sg13_lv_nmos w=12u l=2u ng=12 as=2.42p ad=2.42p ps=17.84u pd=17.84u
 * 4 fingers: 2 uA for the common-mode pair
 XMCT ctail IB VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 * 2 fingers: 1 uA into the PMOS bias diode
@@ -24,15 +24,22 @@ XMSC vcp IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMSR vph IB VSS VSS sg13_lv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 * 2 fingers of 2u/2u: PMOS diode at 1 uA
 XMPB pbias pbias VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 1 finger: 0.5 uA into the NMOS cascode gate, returned through the tail
+* 1 finger: 0.5 uA into the NMOS cascode gate, returned through the tail replica
 XMPC vcn pbias VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 3 fingers: 1.5 uA into the NMOS output replica
 XMPR vnl pbias VDD VDD sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
 * cascode gates
-* 0.5u/0.3u over a 4u-long triode device: gate sits about 0.13 V of drain-source above the tail node
+* 0.5u/0.3u over a 4u-long triode device: gate sits about 0.13 V of drain-source above the tail
+* replica. The stack rests on a replica of the pair and not on the tail itself: a cascode gate
+* that follows the tail lets the pair's drains follow the summing nodes' common mode, which
+* bootstraps the compensation capacitors for common mode and costs 40 degrees of margin.
 XMCN vcn vcn qcn VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCR qcn vcn tail VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCR qcn vcn rtail VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2.7u/0.5u at 0.5 uA: the pair's current density, gate on VCM
+XMRE VDD VCM rtail VSS sg13_lv_nmos w=2.7u l=0.5u ng=1 as=0.92p ad=0.92p ps=6.08u pd=6.08u
+* 2 fingers: 0.5 uA for the replica and 0.5 uA returned from the cascode bias
+XMRT rtail IB VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * 0.3u/3u: strong inversion, leaves about 0.2 V across the PMOS loads
 XMCP vcp vcp VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -52,17 +59,18 @@ XM2N v1n vcn xn VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * 10u/0.3u: low Vsg leaves room for the output PMOS gate
 XM3P v1p vcp yp VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XM3N v1n vcp yn VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* 3 fingers of 2u/1u: mirror 3:1 of the common-mode diode
-XM4P yp pd VDD VDD sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XM4N yn pd VDD VDD sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* 3 fingers of 1u/0.5u: mirror 3:1 of the common-mode diode
+* Small gates keep the pole at pd well above the common-mode crossing.
+XM4P yp pd VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.78p ad=0.78p ps=6.56u pd=6.56u
+XM4N yn pd VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.78p ad=0.78p ps=6.56u pd=6.56u
 
 * common-mode error amplifier
 * 4u/0.5u: 1 uA each side, compares the sensed output common mode with VCM
 XMC1 pd ctrl ctail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 pr VCM ctail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2u/1u: one finger of the stage-1 loads
-XMD1 pd pd VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD2 pr pr VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u/0.5u: one finger of the stage-1 loads
+XMD1 pd pd VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2 pr pr VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * class-AB output stage
 * 40u/0.25u, 8 fingers: about 17 uA quiescent, gm near 0.4 mS
