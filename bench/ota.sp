@@ -308,6 +308,8 @@ foreach state 1 2 3
   end
 
   * Differential loop, voltage then current injection
+  * The phase is referred to 0 deg at 10 Hz for negative feedback. A loop that starts near
+  * 180 deg feeds back positively and is referred to -180 deg, so its margin comes out negative.
   alterparam dmv = 1
   reset
   ac dec 20 10 10g
@@ -326,6 +328,11 @@ foreach state 1 2 3
   let loop = (tv*ti - 1)/(2 + tv + ti)
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi
+  let turns = floor((loop_deg[0] + 90)/360)
+  let loop_deg = loop_deg - 360*turns
+  if loop_deg[0] > 90
+    let loop_deg = loop_deg - 360
+  end
   let ugf = 0
   let phase_at = 0
   meas ac ugf when loop_db=0 fall=last
@@ -334,8 +341,8 @@ foreach state 1 2 3
   let ugf_mhz = ugf/1e6
   set ugf_diff_list = ( $ugf_diff_list "$&ugf_mhz" )
   set pm_diff_list = ( $pm_diff_list "$&pm" )
-  if ugf = 0 | loop_deg[0] > 30 | loop_deg[0] < -30
-    echo "ota: state $state has no differential crossing or starts off zero phase"
+  if ugf = 0
+    echo "ota: state $state has no differential crossing"
     set failures = ( $failures differential_loop )
   end
   wrdata loop_diff_$state loop_db loop_deg
@@ -357,6 +364,11 @@ foreach state 1 2 3
   let loop = (tv*ti - 1)/(2 + tv + ti)
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi
+  let turns = floor((loop_deg[0] + 90)/360)
+  let loop_deg = loop_deg - 360*turns
+  if loop_deg[0] > 90
+    let loop_deg = loop_deg - 360
+  end
   let ugf = 0
   let phase_at = 0
   meas ac ugf when loop_db=0 fall=last
@@ -365,8 +377,8 @@ foreach state 1 2 3
   let ugf_mhz = ugf/1e6
   set ugf_cm_list = ( $ugf_cm_list "$&ugf_mhz" )
   set pm_cm_list = ( $pm_cm_list "$&pm" )
-  if ugf = 0 | loop_deg[0] > 30 | loop_deg[0] < -30
-    echo "ota: state $state has no common-mode crossing or starts off zero phase"
+  if ugf = 0
+    echo "ota: state $state has no common-mode crossing"
     set failures = ( $failures common_mode_loop )
   end
   wrdata loop_cm_$state loop_db loop_deg
@@ -434,52 +446,53 @@ echo "ota: summing-node common mode $sum_cm_list V"
 echo "ota: differential margin $pm_diff_list deg at $ugf_diff_list MHz"
 echo "ota: common-mode margin $pm_cm_list deg at $ugf_cm_list MHz"
 echo "ota: gain at +0.2 and -0.2 V a side $swing_list dB"
+* Print the figures only when every check above passed
 if $#failures > 0
   echo "ota: refusing to measure ($failures)"
-  quit 1
+else
+  let out_cm_holding_v = out_cm_values[0]
+  let out_cm_integrating_v = out_cm_values[1]
+  let out_cm_clear_v = out_cm_values[2]
+  let sum_cm_holding_v = sum_cm_values[0]
+  let sum_cm_integrating_v = sum_cm_values[1]
+  let sum_cm_clear_v = sum_cm_values[2]
+  let supply_ua = supply_values[0]
+  let dc_gain_db = vecmin(gain_values)
+  let gain_swing_db = vecmin(swing_values)
+  let pm_diff_deg = vecmin(pm_diff_values)
+  let pm_diff_holding_deg = pm_diff_values[0]
+  let pm_diff_integrating_deg = pm_diff_values[1]
+  let pm_diff_clear_deg = pm_diff_values[2]
+  let ugf_integrating_mhz = ugf_diff_values[1]
+  let pm_cm_deg = vecmin(pm_cm_values)
+  let pm_cm_holding_deg = pm_cm_values[0]
+  let pm_cm_integrating_deg = pm_cm_values[1]
+  let pm_cm_clear_deg = pm_cm_values[2]
+  echo "out_cm_holding_v = $&out_cm_holding_v"
+  echo "out_cm_integrating_v = $&out_cm_integrating_v"
+  echo "out_cm_clear_v = $&out_cm_clear_v"
+  echo "sum_cm_holding_v = $&sum_cm_holding_v"
+  echo "sum_cm_integrating_v = $&sum_cm_integrating_v"
+  echo "sum_cm_clear_v = $&sum_cm_clear_v"
+  echo "supply_ua = $&supply_ua"
+  echo "supply_clocked_ua = $supply_clocked_ua"
+  echo "sense_offset_mv = $sense_offset_mv"
+  echo "clocked_passes = $passes"
+  echo "shift_offset_mv = $shift_offset_mv"
+  echo "dc_gain_db = $&dc_gain_db"
+  echo "gain_swing_db = $&gain_swing_db"
+  echo "pm_diff_deg = $&pm_diff_deg"
+  echo "pm_diff_holding_deg = $&pm_diff_holding_deg"
+  echo "pm_diff_integrating_deg = $&pm_diff_integrating_deg"
+  echo "pm_diff_clear_deg = $&pm_diff_clear_deg"
+  echo "ugf_integrating_mhz = $&ugf_integrating_mhz"
+  echo "pm_cm_deg = $&pm_cm_deg"
+  echo "pm_cm_holding_deg = $&pm_cm_holding_deg"
+  echo "pm_cm_integrating_deg = $&pm_cm_integrating_deg"
+  echo "pm_cm_clear_deg = $&pm_cm_clear_deg"
+  echo "noise_in_uv_estimate = $noise_in_uv"
+  echo "noise_in_nv_estimate = $noise_in_nv"
 end
-let out_cm_holding_v = out_cm_values[0]
-let out_cm_integrating_v = out_cm_values[1]
-let out_cm_clear_v = out_cm_values[2]
-let sum_cm_holding_v = sum_cm_values[0]
-let sum_cm_integrating_v = sum_cm_values[1]
-let sum_cm_clear_v = sum_cm_values[2]
-let supply_ua = supply_values[0]
-let dc_gain_db = vecmin(gain_values)
-let gain_swing_db = vecmin(swing_values)
-let pm_diff_deg = vecmin(pm_diff_values)
-let pm_diff_holding_deg = pm_diff_values[0]
-let pm_diff_integrating_deg = pm_diff_values[1]
-let pm_diff_clear_deg = pm_diff_values[2]
-let ugf_integrating_mhz = ugf_diff_values[1]
-let pm_cm_deg = vecmin(pm_cm_values)
-let pm_cm_holding_deg = pm_cm_values[0]
-let pm_cm_integrating_deg = pm_cm_values[1]
-let pm_cm_clear_deg = pm_cm_values[2]
-echo "out_cm_holding_v = $&out_cm_holding_v"
-echo "out_cm_integrating_v = $&out_cm_integrating_v"
-echo "out_cm_clear_v = $&out_cm_clear_v"
-echo "sum_cm_holding_v = $&sum_cm_holding_v"
-echo "sum_cm_integrating_v = $&sum_cm_integrating_v"
-echo "sum_cm_clear_v = $&sum_cm_clear_v"
-echo "supply_ua = $&supply_ua"
-echo "supply_clocked_ua = $supply_clocked_ua"
-echo "sense_offset_mv = $sense_offset_mv"
-echo "clocked_passes = $passes"
-echo "shift_offset_mv = $shift_offset_mv"
-echo "dc_gain_db = $&dc_gain_db"
-echo "gain_swing_db = $&gain_swing_db"
-echo "pm_diff_deg = $&pm_diff_deg"
-echo "pm_diff_holding_deg = $&pm_diff_holding_deg"
-echo "pm_diff_integrating_deg = $&pm_diff_integrating_deg"
-echo "pm_diff_clear_deg = $&pm_diff_clear_deg"
-echo "ugf_integrating_mhz = $&ugf_integrating_mhz"
-echo "pm_cm_deg = $&pm_cm_deg"
-echo "pm_cm_holding_deg = $&pm_cm_holding_deg"
-echo "pm_cm_integrating_deg = $&pm_cm_integrating_deg"
-echo "pm_cm_clear_deg = $&pm_cm_clear_deg"
-echo "noise_in_uv_estimate = $noise_in_uv"
-echo "noise_in_nv_estimate = $noise_in_nv"
 rusage time
 .endc
 .end

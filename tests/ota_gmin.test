@@ -1,0 +1,47 @@
+# OTA gmin comparison tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl ota_gmin.tcl]
+
+# Write a listing in the form of ngspice's 'print all'
+proc listing {name lines} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test gmin-known {the largest move and its node are found} -body {
+    set low [otagmin::read [listing low.txt {{outp = 6.0e-01} {ctrl = 6.1e-01} {vmeter#branch = 5.1e-05}}]]
+    set high [otagmin::read [listing high.txt {{outp = 6.02e-01} {ctrl = 5.98e-01} {vmeter#branch = 9.0e-05}}]]
+    lassign [otagmin::shift $low $high] worst name
+    list [format %.4f [expr {$worst * 1e3}]] $name
+} -result {12.0000 ctrl}
+
+test gmin-either-order {the worst move is the same in both orders} -body {
+    set low [otagmin::read [listing low.txt {{a = 0.5} {b = 0.7}}]]
+    set high [otagmin::read [listing high.txt {{a = 0.503} {b = 0.6995}}]]
+    list [otagmin::shift $low $high] [otagmin::shift $high $low]
+} -match glob -result {{0.003* a} {0.003* a}}
+
+test gmin-missing-node {a node that only one listing holds fails} -body {
+    set low [otagmin::read [listing low.txt {{a = 0.5} {b = 0.7}}]]
+    set high [otagmin::read [listing high.txt {{a = 0.5}}]]
+    otagmin::shift $low $high
+} -returnCodes error -result {otagmin: the two operating points list different nodes}
+
+test gmin-garbled {a value that is not a number fails} -body {
+    otagmin::read [listing low.txt {{a = 0.5} {b = nan(x)}}]
+} -returnCodes error -match glob -result {otagmin: *b is not a number*}
+
+test gmin-empty {a listing with no node fails} -body {
+    otagmin::read [listing low.txt {{vmeter#branch = 1e-5}}]
+} -returnCodes error -match glob -result {otagmin: * holds no node voltage}
+
+test gmin-absent {a missing listing fails} -body {
+    otagmin::read [file join [temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
