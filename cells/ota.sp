@@ -1,7 +1,7 @@
 * Fully differential Miller OTA
 
-* The common-mode sense is a subcircuit of its own, so the OTA testbench can open the
-* common-mode loop at ctrl. The amplifier and the sense are always used together.
+* The common-mode sense is a subcircuit of its own, so that the OTA testbench can open every
+* loop at the amplifier's outputs with the sense on the load side. The two are always used together.
 .subckt ota VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B
 Xamplifier VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B ctrl ota_core
 Xsense VDD VSS OUTP OUTN VCM ctrl P1 P1B P2 P2B ota_sense
