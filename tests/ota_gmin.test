@@ -6,12 +6,13 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 
 # Write a listing in the form of ngspice's 'print all'
 proc listing {name lines} {
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
+    set channel [file tempfile path $name]
     puts $channel [join $lines \n]
     close $channel
+    lappend ::written $path
     return $path
 }
+set ::written {}
 
 test gmin-known {the largest move and its node are found} -body {
     set low [otagmin::read [listing low.txt {{outp = 6.0e-01} {ctrl = 6.1e-01} {vmeter#branch = 5.1e-05}}]]
@@ -41,7 +42,8 @@ test gmin-empty {a listing with no node fails} -body {
 } -returnCodes error -match glob -result {otagmin: * holds no node voltage}
 
 test gmin-absent {a missing listing fails} -body {
-    otagmin::read [file join [temporaryDirectory] absent.txt]
+    otagmin::read [file join [file dirname [info script]] absent.txt]
 } -returnCodes error -match glob -result {couldn't open*}
 
+file delete {*}$::written
 cleanupTests
