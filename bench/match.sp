@@ -14,10 +14,7 @@ Vsupply supply_src 0 PWL(0 0 {tramp} {vdd})
 Rsupply supply_src VDD 0.5
 
 * Two-phase clock with real edges
-Vck1 ck1_src 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {tck/2-tgap-tedge} {tck})
-Rck1 ck1_src CK1 50
-Vck2 ck2_src 0 PULSE(0 {vdd} {tstart+tck/2} {tedge} {tedge} {tck/2-tgap-tedge} {tck})
-Rck2 ck2_src CK2 50
+.include $ROOT/bench/clocks.inc
 
 * References and their decoupling
 Vrefp refp_src 0 {vcm+vfs/2}
