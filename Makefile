@@ -5,7 +5,7 @@ CONFIG := signoff/mesring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps build test check main signoff clean switch-sweep
+.PHONY: all deps build test check main signoff clean switch-sweep gmin
 
 all: build
 
@@ -46,3 +46,8 @@ build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/sequencer_s
 # Sweep the resonator switches at the slow and fast corners
 switch-sweep:
 	tclsh tcl/switches.tcl ss_cold ff_hot
+
+# Compare the OTA testbench's operating point at gmin 1e-12 and 1e-10
+gmin: build
+	$(SIGNOFF) sim $(CONFIG) ota --corner tt --out build/gmin
+	SIGNOFF_DIR=build/gmin/spec/ota/tt tclsh tcl/ota_gmin.tcl --check
