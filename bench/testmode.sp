@@ -17,12 +17,13 @@ mesring test mode
 set num_threads=1
 run
 
-* Read the three pins just after every CK1 falling edge, as the tester does
+* Read the three pins just before every CK1 falling edge, as the tester does
+* The vectors must not be named after the nodes, or v(tvalid) would read the vector.
 let count = 48
 let supply = vector(count)
-let tvalid = vector(count)
-let tdoa = vector(count)
-let tdob = vector(count)
+let level_valid = vector(count)
+let level_a = vector(count)
+let level_b = vector(count)
 let k = 0
 while k < count
   let t = tstart_c + k * tck_c + tck_c / 2 - 3e-9
@@ -31,20 +32,20 @@ while k < count
   meas tran sample_a find v(TDOA) at=$&t
   meas tran sample_b find v(TDOB) at=$&t
   let supply[k] = sample_vdd
-  let tvalid[k] = sample_valid
-  let tdoa[k] = sample_a
-  let tdob[k] = sample_b
+  let level_valid[k] = sample_valid
+  let level_a[k] = sample_a
+  let level_b[k] = sample_b
   let k = k + 1
 end
 
 * Hand the samples to the post script
 setplot new
 let supply = tran1.supply
-let tvalid = tran1.tvalid
-let tdoa = tran1.tdoa
-let tdob = tran1.tdob
+let level_valid = tran1.level_valid
+let level_a = tran1.level_a
+let level_b = tran1.level_b
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.txt supply tvalid tdoa tdob
+wrdata testmode.txt supply level_valid level_a level_b
 .endc
 .end

@@ -52,3 +52,58 @@ back to a 1 ns step.
 
 Running ``signoff sim`` on a bench with samples starts every sample at once. Pass ``-j 1`` or ``-j 2``
 while other runs share the machine.
+
+Timestep too small at the phase edges
+-------------------------------------
+
+Whole-loop transients stopped with 'Timestep too small ... trouble with node "vdd"' 0.3 to 6 ns after a
+CK1 or CK2 edge, at every corner. Each time the step was cut by eight down to 1.25e-21 s without one
+converged point. The named node is only the first of the list (vdd, ck1 or vrefp in other runs). These
+changes did not cure it, each in a short run that still stopped: the clock generator on an ideal supply,
+VDD through 1 mOhm, 200 pF of decoupling on VDD, the KLU solver, itl4=3, cshunt=1e-17, abstol=1e-10,
+the clock generator's rppd resistors replaced by ideal ones, and comparators fed from VCM. Several of
+them moved the stop to another edge, which shows a marginal event rather than a fixed fault. First-order
+stepping (maxord=1) passes but costs 4.5 times the CPU time.
+
+The stops fall where the clock generator's own edges follow the source's, a few ns after it. The
+benches now take their clocks from ``bench/clocks.inc``. Its sources have the same trapezoid as before,
+but with PWL points at each quarter of every ramp and every 0.5 ns for 15 ns after each edge. At each
+point ngspice restarts at first order with short steps, as it does at a source's corner, so that no
+second-order step of up to 1 ns is carried into the generator's edges. The cause inside the device
+evaluation is not found. With the points, the ring bench ran to the end at the three corners, and the
+cost is 10 to 20 % more CPU time. A run that still stops fails its bench and prints no figure.
+
+OTA common-mode margin
+----------------------
+
+The first OTA reached only 13 to 17 degrees of common-mode margin in the holding and clear states at tt.
+Its NMOS cascode gate was built from the tail, so the pair's drains followed the summing nodes' common
+mode, which bootstrapped the Miller capacitors for common mode (about 40 degrees). The pole at the
+common-mode mirror's gate added the rest. The cascode gate now rests on a replica of the pair with its
+gate on VCM, and the mirror is 3u/0.5u with a 1u/0.5u diode. The margin is now above 90 degrees at
+every corner.
+
+The differential margin at ff_hot was 58.7 degrees in the clear state. The Miller capacitors went from
+0.35 to 0.40 pF, which gives 63.6 degrees and lowers the integrating crossing from 9.0 to 7.9 MHz. A 9:1
+output replica gave 1.9 degrees for 5.6 uA more and was dropped.
+
+OTA testbench operating point
+-----------------------------
+
+At ss_cold Newton iteration, gmin stepping and source stepping all fail for the OTA testbench, and
+ngspice falls back to a transient operating point. Under that fallback the inductors meant as DC paths
+never conduct and the PULSE gate sources sit at their t = 0 level. The testbench now uses 1 MOhm DC
+paths (at most 2 % of the impedance that they shunt at the crossings), gate sources that stay flat
+unless the clocked settling run asks for them, and node sets for the starting guess. The gmin check then
+found the level-shift refresh switches of ``ota_core`` with floating gates, because the phases had not
+been passed into the new subcircuit. They are now.
+
+Pole radius at ff_hot
+---------------------
+
+The ``ring`` bench gave r = 0.9925 per update at ff_hot (0.9962 at tt, 0.9984 at ss_cold) on the first
+OTA. The loss splits into a holding-phase part, where the output drifts while the summing node stays
+put (0.47 % at ff_hot, 0.24 % at tt, 0.03 % at ss_cold), and an integrating-phase part (0.29 % at
+ff_hot), of which finite gain explains 0.23 %. The holding-phase loss depends on process, barely on
+temperature, and falls by only 0.07 % with the CF reset switches removed, so it is neither reset
+leakage nor settling. Its cause is not found yet, and the two radius rows stay pending at ff_hot.

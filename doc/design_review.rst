@@ -7,9 +7,9 @@ that covers it. Benches named as ``ring`` or ``ota`` are rows of ``signoff/mesri
 at every corner; a ``make`` target is a run outside CI whose last result is recorded in
 ``doc/design_notes.rst``.
 
-No bench or make target named below has run yet. The ``ota``, ``ring``, ``match`` and ``loop`` decks and
-the targets ``make clock-gaps``, ``make gmin`` and ``make switch-sweep`` are not written yet, and each
-stands in ``signoff/pending``. The tcltest cases named below exist and pass.
+The benches and make targets named below exist. Where a row still misses its limit, or a covering
+run is not built yet, it stands in ``signoff/pending`` with its reason and best figure, and the notes
+say which runs were made.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,10 @@ stands in ``signoff/pending``. The tcltest cases named below exist and pass.
      - serious
      - Every branch is wired as the polarity table of the architecture: CI crossed to the opposite
        summing node, 2CF sampling the opposite output.
-     - ``loop`` bench (cleared state, input at VCM: peak state over 20 updates; +50 mV DC: mean of
-       y_A negative), and the ``modulator`` bench.
+     - ``loop`` bench: cleared state with the input at VCM (peak state over ten updates of each path),
+       then a 0.2 V square wave at fs/4 whose decisions, demodulated by the input's sign, must be
+       negative. A DC input cannot show the sign in so few updates (see the design notes). Also the
+       ``modulator`` bench.
    * - 2
      - A plain 512-sample sum leaves four quantization end terms, 0.09 dB rms and up to 0.3 dB.
      - serious
@@ -48,7 +50,8 @@ stands in ``signoff/pending``. The tcltest cases named below exist and pass.
      - serious
      - For each path two cleared updates at +x and -x in the same sample; the gain comes from their
        difference.
-     - ``tests/match.test``, case ``offset-removed`` (2 mV injected offset); ``match`` bench.
+     - ``tests/match.test``, case ``offset-removed`` (2 mV injected offset); ``match`` bench. A run of
+       five samples with MOS mismatch only (cmim mismatch off) gave mean +/- 3 sigma within +/-0.01 %.
    * - 5
      - A class-A second stage needs 72 to 87 uA per OTA for 60 degrees in the holding phase, which
        breaks the power row.
@@ -73,11 +76,13 @@ stands in ``signoff/pending``. The tcltest cases named below exist and pass.
      - serious
      - The ``ota`` bench closes each loop for DC on its own and refuses to measure unless the
        common modes are within 20 mV of VCM.
-     - ``ota`` bench; ``make gmin`` (.op at gmin 1e-12 and 1e-10).
+     - ``ota`` bench; ``make gmin`` (.op at gmin 1e-12 and 1e-10, largest node move 1.3e-5 mV at tt).
    * - 9
      - At ss_cold a 2 um transmission gate near 0.54 V is 7 to 11 kOhm, a 16 to 25 ns time constant.
      - serious
-     - Switch widths set for a 5 ns time constant at ss_cold.
+     - Switch widths set for a 5 ns time constant at ss_cold (CI plates 3.7 ns, 2CF 3.3 ns). The CF
+       reset switch reaches 10 ns, which is left as it is because it acts only across the two periods
+       of CLR (1 us, a hundred time constants) and never within one phase.
      - ``make switch-sweep``; the ``ring`` bench prints the end-of-phase settling error.
    * - 10
      - In the clear state with the top plates on the summing node, the OTA reaches only 44 to 53

@@ -47,8 +47,8 @@ switch -- [lindex $argv 0] {
     testmode {
         set data [wrdata::read [file join $folder testmode.txt]]
         set supply [lindex [wrdata::column $data supply] end]
-        report [dict create matches [testmode::matches [wrdata::column $data tvalid] \
-                    [wrdata::column $data tdoa] [wrdata::column $data tdob] $supply]]
+        report [dict create matches [testmode::matches [wrdata::column $data level_valid] \
+                    [wrdata::column $data level_a] [wrdata::column $data level_b] $supply]]
     }
     default {
         puts stderr "post: unknown bench [lindex $argv 0]"
