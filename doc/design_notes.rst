@@ -107,3 +107,62 @@ put (0.47 % at ff_hot, 0.24 % at tt, 0.03 % at ss_cold), and an integrating-phas
 ff_hot), of which finite gain explains 0.23 %. The holding-phase loss depends on process, barely on
 temperature, and falls by only 0.07 % with the CF reset switches removed, so it is neither reset
 leakage nor settling. Its cause is not found yet, and the two radius rows stay pending at ff_hot.
+
+Run times
+---------
+
+CPU seconds of one ngspice thread per run, schematic, with eight to ten runs sharing the machine's eight
+cores. The modulator bench's limit of 100 minutes leaves 20 % over its measured time, not the 50 % that
+was planned, because CI as a whole must end within 100 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - tt
+     - ss_cold
+     - ff_hot
+   * - modulator (loop without the sequencer, 1 ns step)
+     - 137 us
+     - 4989 s
+     - 5034 s
+     - 4805 s
+   * - startup (whole top cell)
+     - 13 us
+     - about 1200 s
+     - about 1200 s
+     - about 1200 s
+   * - ring
+     - 21 us
+     - about 650 s
+     - about 690 s
+     - about 650 s
+   * - match, one mismatch sample
+     - 4.5 us
+     - 130 to 190 s
+     -
+     -
+   * - loop
+     - 14 us
+     - 390 to 470 s
+     -
+     -
+   * - ota
+     - .op, .ac and a clocked settling run
+     - 83 to 111 s
+     - 115 s
+     - 83 s
+
+The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
+machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
+``tvalid``, ``tdoa`` and ``tdob`` shadowed the nodes of the same names, the trap already met in the
+loop bench. The vectors were renamed.
+
+Mismatch samples that stop
+--------------------------
+
+Two of the 30 fixed-seed mismatch samples of the ``match`` bench (samples 2 and 6) stopped with
+'Timestep too small' at a clock edge, with the dense clock points in place. The remaining 28 samples give
+a mean of -0.001 % and a sigma of 0.054 %, so mean +/- 3 sigma is -0.16 to +0.16 %. The row stays
+pending until every sample runs.

@@ -69,7 +69,8 @@ say which runs were made.
      - serious
      - Sequencer of at most 12 flip-flops and 60 cells, clock-gated while idle; every fault aimed at a
        short bench; the modulator bench's time limit set from a measured run.
-     - Timed 10-period run, recorded in ``doc/design_notes.rst``.
+     - The modulator bench's measured run times at the three corners (80 to 84 minutes of one core for
+       the loop without the sequencer), recorded in ``doc/design_notes.rst``.
    * - 8
      - With the switches frozen for .ac, the summing nodes and the CMFB node float and the .op
        rails the outputs.
@@ -94,12 +95,14 @@ say which runs were made.
      - A reference aligned by -z^-2 takes the other path's samples.
      - minor
      - STF = -z^-1 with the decision instant as origin.
-     - ``modulator`` bench aligns by -z^-1 and prints I and Q separately.
+     - ``modulator`` bench aligns by -z^-1 and holds I and Q separately to 0.5 dB (row
+       ``demod_components``, worst 0.28 dB at ss_cold).
    * - 12
      - Path A one update late mirrors the tone about fs/4 at the same magnitude.
      - minor
      - The modulator bench prints the demodulated phase against the input's.
-     - ``tests/demod.test``, case ``delayed-path-moves-phase``.
+     - ``tests/demod.test``, case ``delayed-path-moves-phase``; the modulator bench prints the phase
+       error (-0.8 degrees at tt).
    * - 13
      - No configuration of kind analog, so a drawn array with 2 fF of summing-node coupling, or an
        LVS error, passes the schematic ring bench.
