@@ -29,6 +29,21 @@ if {[info exists env(MESRING_PERIODS)]} {
 set tstop [expr {$tstart + $periods * $tck}]
 set amplitude [expr {$vfs / 2.0}]
 
+# Run one deck, and stop the bench if ngspice fails or reports an error
+proc simulate {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        puts stderr "modulator: ngspice failed on [file tail $deck]: $message"
+        exit 1
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small).*$} $text line]} {
+        puts stderr "modulator: ngspice reported on [file tail $deck]: $line"
+        exit 1
+    }
+}
+
 # Input at instant t, differential volts
 proc tone {t phaseDeg} {
     global amplitude frequency
@@ -116,19 +131,9 @@ close $handle
 # Run ngspice
 puts "modulator: running ngspice in $folder"
 set started [clock milliseconds]
-if {[catch {exec ngspice -b $deck > [file join $folder modulator.log] 2>@1} message]} {
-    puts stderr "modulator: ngspice failed: $message"
-    exit 1
-}
+simulate $deck [file join $folder modulator.log]
 set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 puts "modulator: ngspice took $elapsed s"
-set handle [open [file join $folder modulator.log] r]
-set log [read $handle]
-close $handle
-if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small).*$} $log line]} {
-    puts stderr "modulator: ngspice reported: $line"
-    exit 1
-}
 
 # Build the stream
 set data [wrdata::read [file join $folder modulator.txt]]
@@ -201,17 +206,7 @@ wrdata [file join $folder sequencer.txt] v(open) v(kick) v(clr) i(vsupply)
 .endc
 .end"
 close $handle
-if {[catch {exec ngspice -b $deck > [file join $folder sequencer.log] 2>@1} message]} {
-    puts stderr "modulator: ngspice failed on the sequencer: $message"
-    exit 1
-}
-set handle [open [file join $folder sequencer.log] r]
-set log [read $handle]
-close $handle
-if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small).*$} $log line]} {
-    puts stderr "modulator: ngspice reported on the sequencer: $line"
-    exit 1
-}
+simulate $deck [file join $folder sequencer.log]
 set idle [wrdata::read [file join $folder sequencer.txt]]
 set idleTimes [wrdata::column $idle time]
 foreach control {open kick clr} {
