@@ -157,7 +157,8 @@ was planned, because CI as a whole must end within 100 minutes.
 The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
 machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
 ``tvalid``, ``tdoa`` and ``tdob`` shadowed the nodes of the same names, the trap already met in the
-loop bench. The vectors were renamed.
+loop bench. The vectors were renamed. The bench then read 64 of 64 decisions at each corner, in 30 to 45
+minutes of wall time per run with ten runs on the machine, so its limit is now 90 minutes.
 
 Mismatch samples that stop
 --------------------------

@@ -33,7 +33,7 @@ resonator is not drawn yet. Each was made by the named bench of `signoff/mesring
 | Start-up, common modes within 20 mV of VCM | 8 us | 0.5 us | 1.25 us | 1.25 us | startup |
 | Path-to-path CI/CF mismatch, mean +/- 3 sigma | 0.5 % | -0.16 to +0.16 % (28 of 30 samples) | | | match |
 | Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.400 V / -0.6, -0.4 | | | loop |
-| Test-mode decisions matching + + - - | 64 of 64 | pending | pending | pending | testmode |
+| Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode |
 | SNDR in band (model) | 48 dB | not built | | | model |
 | Model against transistors | 0.3 dB | not built | | | modulator |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 55 cells | | | `make build` (Yosys) |
