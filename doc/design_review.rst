@@ -43,7 +43,8 @@ say which runs were made.
      - DA is captured on CK1 falling and DB on CK1 rising. OPEN, KICK and CLR launch on CK1 rising,
        half a period before dac A's latch closes, and dac B takes dac A's latched copy half a period
        later. TDOA, TDOB and TVALID are retimed to CK1 rising and read on CK1 falling.
-     - ``testmode`` bench at every corner; ``make clock-gaps`` (CK gaps 0, 5, 10 ns).
+     - ``testmode`` bench at every corner (64 of 64 at tt, ss_cold and ff_hot). The sweep of CK gaps
+       of 0, 5 and 10 ns is not built yet and stands in ``signoff/pending``.
    * - 4
      - One cleared update with a DC input measures v = x + 2 Vos, so MOS offset swamps the
        capacitor mismatch (2.6 to 5.5 % at 3 sigma against 0.5 %).
@@ -122,4 +123,5 @@ say which runs were made.
      - serious
      - TDOA, TDOB and TVALID launch on CK1 rising with A0 and B0 in the first valid period; the
        tester reads on CK1 falling.
-     - ``testmode`` bench (reads on CK1 falling).
+     - ``testmode`` bench, which reads all three pins just before CK1 falls (64 of 64 at every
+       corner).
