@@ -40,9 +40,10 @@ say which runs were made.
      - With the sequencer on CK1 rising and a 5 ns clock gap, DA is new and DB stale at the capture
        edge, so only 32 of 64 decisions match; KICK races dac A's latch.
      - serious
-     - DA is captured on CK1 falling and DB on CK1 rising. OPEN, KICK and CLR launch on CK1 rising,
-       half a period before dac A's latch closes, and dac B takes dac A's latched copy half a period
-       later. TDOA, TDOB and TVALID are retimed to CK1 rising and read on CK1 falling.
+     - The sequencer runs on phi1. DA is captured on phi1 falling and DB on phi1 rising, half a period
+       after each changes. OPEN, KICK and CLR change after phi1 rises, half a period before dac A's
+       latch closes, and always after phi2 has fallen. TDOA, TDOB and TVALID change together after
+       phi1 rises and are read before CK1 falls.
      - ``testmode`` bench at every corner (64 of 64 at tt, ss_cold and ff_hot). The sweep of CK gaps
        of 0, 5 and 10 ns is not built yet and stands in ``signoff/pending``.
    * - 4
