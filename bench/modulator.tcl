@@ -1,7 +1,7 @@
 # Modulator bench
 
 set root [pwd]
-foreach name {numbers wrdata demod stream supply} {
+foreach name {numbers wrdata demod stream supply meter} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -92,6 +92,15 @@ foreach {cell path} [list resonator cells/resonator.sp modulator cells/modulator
 }
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
+# Place the loop's blocks at the top, each on a metered supply
+set handle [open [file join $root cells modulator.sp] r]
+set modulatorText [read $handle]
+close $handle
+lassign [meter::lift $modulatorText modulator \
+             {VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 open kick clr da db p1} VDD loop] \
+    loopLines meters
+set meterSaves [lmap pair $meters {format i(%s) [lindex $pair 0]}]
+
 # Write the deck
 # The sequencer is clock-gated in normal operation and holds OPEN, KICK and CLR low, so tie cells stand in
 # for it here and its idle power comes from a run of its own below. It would double the device count.
@@ -106,7 +115,7 @@ puts $handle "mesring modulator at -6 dBFS
 .include [file join $root bench stimulus.inc]
 
 * loop, idle controls and output drivers
-XLOOP VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 open kick clr da db p1 modulator
+[join $loopLines \n]
 XTIE0 open VDD 0 sg13g2_tielo
 XTIE1 kick VDD 0 sg13g2_tielo
 XTIE2 clr VDD 0 sg13g2_tielo
@@ -116,14 +125,14 @@ Cdouta DOUTA 0 20f
 Cdoutb DOUTB 0 20f
 
 .options method=gear reltol=1e-4
-.save v(xloop.p1e) v(xloop.p2e) v(douta) v(doutb) i(vsupply)
+.save v(loop_p1e) v(loop_p2e) v(douta) v(doutb) i(vsupply) [join $meterSaves]
 .tran 1n $tstop
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata [file join $folder modulator.txt] v(xloop.p1e) v(xloop.p2e) v(douta) v(doutb) i(vsupply)
+wrdata [file join $folder modulator.txt] v(loop_p1e) v(loop_p2e) v(douta) v(doutb) i(vsupply) [join $meterSaves]
 .endc
 .end"
 close $handle
@@ -138,8 +147,8 @@ puts "modulator: ngspice took $elapsed s"
 # Build the stream
 set data [wrdata::read [file join $folder modulator.txt]]
 set times [wrdata::column $data time]
-set stream [stream::decisions $times [wrdata::column $data v(xloop.p1e)] \
-                [wrdata::column $data v(xloop.p2e)] [wrdata::column $data v(douta)] \
+set stream [stream::decisions $times [wrdata::column $data v(loop_p1e)] \
+                [wrdata::column $data v(loop_p2e)] [wrdata::column $data v(douta)] \
                 [wrdata::column $data v(doutb)] $vdd]
 set instants [dict get $stream instants]
 set bits [dict get $stream bits]
@@ -164,6 +173,15 @@ set compared [demod::compare $result $expected]
 set startTime [lindex $instants $first]
 set endTime [lindex $instants [expr {$first + $window}]]
 set loopPower [supply::power $times [wrdata::column $data i(vsupply)] $startTime $endTime $vdd]
+
+# Mean current of each kind of block over the window
+set blockCurrents {}
+foreach pair $meters {
+    lassign $pair source subcircuit
+    set current [expr {[supply::power $times [wrdata::column $data i($source)] $startTime $endTime $vdd] / $vdd}]
+    dict incr blockCurrents $subcircuit 0
+    dict set blockCurrents $subcircuit [expr {[dict get $blockCurrents $subcircuit] + $current}]
+}
 
 # Run the idle sequencer on its own
 # It takes phi1 from a source with the clock generator's timing, and its controls must stay low.
@@ -230,4 +248,9 @@ puts [format "demod_phase_error_deg = %.3f" [dict get $compared phase_deg]]
 puts [format "loop_power_uw = %.2f" $loopPower]
 puts [format "sequencer_power_uw = %.3f" $sequencerPower]
 puts [format "power_uw = %.2f" $power]
+dict for {subcircuit current} $blockCurrents {
+    puts [format "%s_ua = %.3f" $subcircuit $current]
+}
+puts [format "sequencer_ua = %.3f" [expr {$sequencerPower / $vdd}]]
+puts [format "outputs_ua = %.3f" [expr {($loopPower - [tcl::mathop::+ {*}[dict values $blockCurrents]] * $vdd) / $vdd}]]
 puts [format "ngspice_s = %.1f" $elapsed]
