@@ -29,4 +29,15 @@ XW1 DB VSS cparasitic c=30f
 XW2 OPEN VSS cparasitic c=30f
 XW3 KICK VSS cparasitic c=30f
 XW4 CLR VSS cparasitic c=30f
+
+* Phase lines
+* Each runs from the clock generator across the core to every switch of its phase, about 250 um of metal.
+XWP0 P1 VSS cparasitic c=50f
+XWP1 p1b VSS cparasitic c=50f
+XWP2 p2 VSS cparasitic c=50f
+XWP3 p2b VSS cparasitic c=50f
+XWP4 p1e VSS cparasitic c=50f
+XWP5 p1eb VSS cparasitic c=50f
+XWP6 p2e VSS cparasitic c=50f
+XWP7 p2eb VSS cparasitic c=50f
 .ends modulator
