@@ -5,7 +5,7 @@ CONFIG := signoff/mesring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all deps build test check main signoff clean switch-sweep gmin
+.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings clock-gaps
 
 all: build
 
@@ -51,3 +51,12 @@ switch-sweep:
 gmin: build
 	$(SIGNOFF) sim $(CONFIG) ota --corner tt --out build/gmin
 	SIGNOFF_DIR=build/gmin/spec/ota/tt tclsh tcl/ota_gmin.tcl --check
+
+# Run the block benches at the crossings of the ranges and tabulate them in the design notes
+crossings: build
+	-$(SIGNOFF) sim crossings/crossings.toml ring ota comparator clockgen -j $${JOBS:-4} --out build/crossings
+	tclsh scripts/crossings.tcl
+
+# Read the test-mode streams with CK2-to-CK1 gaps of 0, 5 and 10 ns at typical
+clock-gaps: build
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --at tgap=0,5n,10n -j $${JOBS:-3} --out build/clock-gaps

@@ -126,3 +126,51 @@ say which runs were made.
        tester reads on CK1 falling.
      - ``testmode`` bench, which reads all three pins just before CK1 falls (64 of 64 at every
        corner).
+
+Review of the first landing
+---------------------------
+
+The landed blocks were also run in a top cell outside the project. Its findings, with what was done
+and the run that covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 16
+     - Scratch configurations named decks outside the project, and the comparator and clock generator
+       benches ran at no corner in CI.
+     - serious
+     - The scratch configurations are gone. Both benches are in ``signoff/mesring.toml`` with rows for
+       delay, offset sigma, non-overlap, early lead and skew.
+     - Rows ``comparator_delay``, ``comparator_offset_sigma``, ``clock_nonoverlap``,
+       ``clock_nonoverlap_max``, ``clock_early_lead`` and ``clock_skew`` at every corner.
+   * - 17
+     - Each OTA drew about 66 uA against its 60 uA budget, leaving 5 % of margin on the power row.
+     - serious
+     - The OTA was resized to 51.7 uA at tt with its gain and margins kept, and the modulator bench
+       prints the supply current of each block.
+     - ``ota`` bench (``supply_ua``); ``modulator`` bench (``resonator_ua``, ``comparator_ua``,
+       ``dac_ua``, ``clockgen_ua``, ``bias_ua``, ``sequencer_ua``, ``outputs_ua``).
+   * - 18
+     - A 544-sample whole-circuit run costs 45 to 65 minutes a corner, which threatens the CI time.
+     - serious
+     - The modulator bench runs the loop without the sequencer, whose idle power comes from a short
+       run of its own. Its time limit comes from measured runs.
+     - Run times in the design notes; the CI run's own time.
+   * - 19
+     - Open-loop runs stopped with 'Timestep too small' a few ns after clock edges.
+     - serious
+     - Dense source points after each clock edge in the benches, and the phase lines' wiring loads in
+       the modulator cell. A run that stops fails its bench.
+     - Every whole-circuit bench at every corner, and the 30 samples of ``match``.
+   * - 20
+     - The free-ringing radius missed 0.995 at ff_hot and left 0.13 % of margin at tt.
+     - serious
+     - See the design notes, section on the pole radius.
+     - ``ring`` bench at every corner; listed in ``signoff/pending`` while it misses.

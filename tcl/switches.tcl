@@ -37,24 +37,11 @@ proc ::switches::figures {columns} {
     return $figures
 }
 
-# Corners of the locked limits file, as dicts of their plain keys
+# Corners of a configuration, by name
 proc ::switches::corners {path} {
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
     set corners [dict create]
-    set inside 0
-    foreach line [concat $lines {{[end]}}] {
-        set line [string trim $line]
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                dict set corners [dict get $corner name] $corner
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set corner [dict create]
-        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"\{]*?)"?$} $line all key value]} {
-            dict set corner $key $value
-        }
+    foreach corner [::blocks::read $path corner] {
+        dict set corners [dict get $corner name] $corner
     }
     return $corners
 }
@@ -105,7 +92,7 @@ proc ::switches::run {root corner} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set here [file dirname [file normalize [info script]]]
     set root [file dirname $here]
-    foreach name {numbers wrdata} {
+    foreach name {numbers wrdata blocks} {
         source [file join $here $name.tcl]
     }
     set names [expr {[llength $argv] ? $argv : {ss_cold ff_hot}}]
