@@ -73,6 +73,13 @@ second-order step of up to 1 ns is carried into the generator's edges. The cause
 evaluation is not found. With the points, the ring bench ran to the end at the three corners, and the
 cost is 10 to 20 % more CPU time. A run that still stops fails its bench and prints no figure.
 
+Two of the 30 mismatch samples (2 and 6) still stopped at a clock edge. The phase lines had no wiring
+load in the modulator cell, so the clock generator's last inverters drove only the switch gates, with
+edges faster than in the clock generator's own bench (150 fF on each line). With 50 fF of wiring on each
+phase line, as a line across the core carries, both samples ran to the end, and the same change with the
+old lines and trtol=1 in place of the load also passed, at 50 % more CPU time. The load stays, because it
+is the circuit as drawn, and trtol keeps its default.
+
 OTA common-mode margin
 ----------------------
 
