@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mesring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps build test check main signoff clean switch-sweep gmin
+.PHONY: all deps build test check main signoff clean switch-sweep gmin layout layout-png
 
 all: build
 
@@ -13,7 +15,7 @@ all: build
 deps:
 	bash scripts/install-deps.sh
 
-build: sequencer
+build: sequencer layout
 
 test:
 	tclsh tests/all.tcl
@@ -42,6 +44,18 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 
 build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/sequencer_spice.tcl
 	tclsh scripts/sequencer_spice.tcl
+
+# Draw the resonator core with the kit's device generators
+layout: build/layout/resonator.gds
+
+build/layout/resonator.gds: layout/resonator.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	LAYOUT_DIR=build/layout $(MAGIC) layout/resonator.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep "^layout:" build/layout.log
+
+# Redraw the datasheet's picture of the core
+layout-png: build/layout/resonator.gds
+	python3 doc/layout_png.py build/layout/resonator.gds doc/resonator_layout.png resonator 1200
 
 # Sweep the resonator switches at the slow and fast corners
 switch-sweep:

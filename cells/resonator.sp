@@ -91,13 +91,6 @@ XPDTAN tadn P1EB VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68
 XNDSAN tadn SUMA suman VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XPDSAN tadn SUMAB suman VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* Wire loads
-* 10 fF on each summing node and 20 fF on each output, from 150 um and 300 um of route
-XWA1 sumap VSS cparasitic c=10f
-XWA2 suman VSS cparasitic c=10f
-XWA3 OUTAP VSS cparasitic c=20f
-XWA4 OUTAN VSS cparasitic c=20f
-
 * Path B, holding in phi2 and integrating in phi1
 
 * Amplifier
@@ -176,18 +169,4 @@ XNDTBN tbdn P2E VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u
 XPDTBN tbdn P2EB VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XNDSBN tbdn SUMB sumbn VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XPDSBN tbdn SUMBB sumbn VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* Wire loads
-XWB1 sumbp VSS cparasitic c=10f
-XWB2 sumbn VSS cparasitic c=10f
-XWB3 OUTBP VSS cparasitic c=20f
-XWB4 OUTBN VSS cparasitic c=20f
-
-* Shared references
-* 50 fF on each, the route around the array
-XWR1 VREFP VSS cparasitic c=50f
-XWR2 VREFN VSS cparasitic c=50f
-XWR3 VCM VSS cparasitic c=50f
-XWR4 INP VSS cparasitic c=30f
-XWR5 INN VSS cparasitic c=30f
 .ends resonator

@@ -1,0 +1,614 @@
+# Resonator core layout
+
+# Switch sizes: total width and length in um
+set switch_l_n 0.5
+set switch_l_p 0.3
+set reset_w 2
+set ci_switch_w 5
+set cf2_switch_w 10
+
+# OTA sizes: total width, length, fingers
+array set size {
+    MB0 {5 2 5}      MT {12 2 12}     MCT {4 2 4}      MSB {2 2 2}
+    MSC {1 2 1}      MSR {3 2 3}      MPB {4 2 2}      MPC {2 2 1}
+    MPR {6 2 3}      MCN {0.5 0.3 1}  MCR {0.5 4 1}    MRE {2.7 0.5 1}
+    MRT {2 2 2}      MCP {0.3 3 1}    MRP {5 0.25 1}   MRN {2.5 0.25 1}
+    M1 {16 0.5 2}    M2 {8 0.3 2}     M3 {10 0.3 2}    M4 {3 0.5 3}
+    MC {4 0.5 1}     MD {1 0.5 1}     M5 {40 0.25 8}   M6 {20 0.25 8}
+    refresh {0.5 0.13 1}
+}
+
+# Capacitor sides in um
+set cap_unit 18.2
+array set cap_side {CC 16.3 CB 11.5 CR 5.1 CS 8.1 CSR 5.7}
+
+# Drawing pitches in internal units of 5 nm
+set track_pitch 120
+set spine_pitch 160
+set item_gap 100
+set cap_gap 300
+set array_gap 200
+
+set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {
+    set out_dir $env(LAYOUT_DIR)
+}
+file mkdir $out_dir
+units internal
+snap internal
+drc off
+
+proc u {um} {
+    return [expr {round($um * 200)}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+# Via of 0.2 um centred on a point; the wires around it give the enclosures
+proc via_at {layer x y} {
+    paint_rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+# Track order in a channel: outputs at the bottom, summing nodes at the top, supplies between
+proc rank {net} {
+    switch -regexp -- $net {
+        {^OUT} {return 0}
+        {^VSS$} {return 1}
+        {^VDD$} {return 2}
+        {^VCM$} {return 8}
+        {^(sum[ab][pn]|INP|INN)$} {return 9}
+        default {return 5}
+    }
+}
+
+proc by_rank {a b} {
+    set order [expr {[rank $a] - [rank $b]}]
+    if {$order != 0} {
+        return $order
+    }
+    return [string compare $a $b]
+}
+
+# Generate a kit device once for each set of parameters and keep its cell name
+proc device_cell {kind parameters} {
+    global device_cells device_boxes device_gates device_stripes
+    set key "$kind $parameters"
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+    global current_block
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind scratch_device {*}$parameters
+    set generated [instance list celldef scratch_device]
+    select cell scratch_device
+    delete
+
+    # Rename at once: the generator's hashed names can collide for different sizes
+    set name "${kind}_[array size device_cells]"
+    cellname rename $generated $name
+    getcell $name child 0 0 parent 0i 0i
+    set device_boxes($name) [box values]
+    delete
+
+    # Read where the generator put the gate contacts and the stripe contacts
+    if {[string match *mos $kind]} {
+        load $name
+        select top cell
+        select area polycont
+        lassign [select bbox] x1 y1 x2 y2
+        set device_gates($name) [expr {($y1 + $y2) / 2}]
+        select top cell
+        select area [expr {$kind eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
+        lassign [select bbox] x1 y1 x2 y2
+        set device_stripes($name) [expr {($y1 + $y2) / 2}]
+        select clear
+        load $current_block
+    }
+    set device_cells($key) $name
+    return $name
+}
+
+proc place {cell x y {transform ""}} {
+    if {$transform eq ""} {
+        getcell $cell child 0 0 parent ${x}i ${y}i
+    } else {
+        getcell $cell child 0 0 parent ${x}i ${y}i $transform
+    }
+}
+
+# MOS item: {mos nmos|pmos w l nf d g s}
+# Stripes alternate s and d from the left, each gate is contacted below its finger.
+proc mos_item {item} {
+    lassign $item kind type w l nf d g s
+    set per_finger [expr {double($w) / $nf}]
+    set cell [device_cell sg13_lv_$type [list w $per_finger l $l nf $nf topc 0 botc 1 viagate 0]]
+    global device_boxes device_gates device_stripes
+    lassign $device_boxes($cell) x1 y1 x2 y2
+    set pitch [expr {[u $l] + 76}]
+
+    # Gate contacts sit on the row's base line
+    set lift [expr {-$device_gates($cell)}]
+    set stripe [expr {$lift + $device_stripes($cell)}]
+    set pins {}
+    set patches {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {(2 * $k - $nf) * $pitch / 2}]
+        lappend pins [list [expr {$k % 2 ? $d : $s}] $x $stripe up m2]
+        lappend patches [list m1 [expr {$x - 20}] $stripe [expr {$x + 20}] [expr {$stripe + 100}]]
+    }
+
+    # Gates leave on Metal1 below the contact, so that no Metal2 sits next to the stripes
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {(2 * $k + 1 - $nf) * $pitch / 2}]
+        lappend pins [list $g $x -80 down m2]
+        lappend patches [list m1 [expr {$x - 24}] -120 [expr {$x + 24}] 10]
+        lappend patches [list via1 [expr {$x - 20}] -100 [expr {$x + 20}] -60]
+    }
+    return [dict create cell $cell left $x1 right $x2 bottom [expr {min($y1 + $lift, -120)}] \
+                top [expr {$y2 + $lift}] lift $lift pins $pins patches $patches tap $type]
+}
+
+# Capacitor item: {cap side top bottom}
+# Both plates leave downwards: the bottom plate on Metal5 at the left, the top plate on TopMetal1 at the right.
+proc cap_item {item} {
+    lassign $item kind side top bottom
+    set cell [device_cell cap_cmim [list w $side l $side]]
+    set half [expr {[u $side] / 2}]
+    set plate [expr {$half + 120}]
+    set lift $plate
+    set pins [list [list $bottom [expr {-$plate + 100}] [expr {$lift - $plate + 40}] down m5] \
+                  [list $top [expr {$half - 40 - 180}] [expr {$lift - $half + 200}] down m6]]
+    return [dict create cell $cell left -$plate right $plate bottom 0 top [expr {2 * $plate}] \
+                lift $lift pins $pins tap none]
+}
+
+# Instance item: {inst cell transform {port net ...}}
+proc inst_item {item} {
+    lassign $item kind cell transform map
+    global blocks
+    set block $blocks($cell)
+    set width [dict get $block width]
+    set pins {}
+    dict for {port x} [dict get $block ports] {
+        if {$transform eq "h"} {
+            set x [expr {$width - $x}]
+        }
+        lappend pins [list [dict get $map $port] $x [dict get $block height] up m4]
+    }
+    set origin [expr {$transform eq "h" ? $width : 0}]
+    return [dict create cell $cell left 0 right $width bottom 0 top [dict get $block height] \
+                lift 0 origin $origin transform $transform pins $pins tap none]
+}
+
+proc gap_item {item} {
+    return [dict create cell "" left 0 right [lindex $item 1] bottom 0 top 0 lift 0 pins {} tap none]
+}
+
+proc describe {item} {
+    switch -- [lindex $item 0] {
+        mos {return [mos_item $item]}
+        cap {return [cap_item $item]}
+        inst {return [inst_item $item]}
+        gap {return [gap_item $item]}
+    }
+    error "unknown item $item"
+}
+
+# Stub from a pin to its track, with the vias that land it
+proc stub {layer x y track} {
+    set bottom [expr {min($y, $track) - 30}]
+    set top [expr {max($y, $track) + 30}]
+    switch -- $layer {
+        m2 {
+            paint_rect m2 [expr {$x - 20}] $bottom [expr {$x + 20}] $top
+            via_at via2 $x $track
+        }
+        m4 {
+            paint_rect m4 [expr {$x - 30}] $bottom [expr {$x + 30}] $top
+            via_at via3 $x $track
+        }
+        m5 {
+            paint_rect m5 [expr {$x - 60}] $bottom [expr {$x + 60}] [expr {max($y, $track) + 60}]
+            via_at via4 $x $track
+            paint_rect m4 [expr {$x - 40}] [expr {$track - 40}] [expr {$x + 40}] [expr {$track + 40}]
+            via_at via3 $x $track
+        }
+        m6 {
+            paint_rect m6 [expr {$x - 180}] [expr {$track - 126}] [expr {$x + 180}] [expr {max($y, $track) + 60}]
+            paint_rect via5 [expr {$x - 62}] [expr {$track - 62}] [expr {$x + 62}] [expr {$track + 62}]
+            via_at via4 $x $track
+            paint_rect m4 [expr {$x - 40}] [expr {$track - 40}] [expr {$x + 40}] [expr {$track + 40}]
+            via_at via3 $x $track
+        }
+    }
+}
+
+# Substrate or well tap strip under a MOS row, with a via pad at its left end
+proc tap_strip {type x1 x2 y} {
+    if {$type eq "nmos"} {
+        paint_rect psc $x1 [expr {$y - 16}] $x2 [expr {$y + 16}]
+        paint_rect psd [expr {$x1 - 14}] [expr {$y - 30}] [expr {$x2 + 14}] [expr {$y + 30}]
+    } else {
+        paint_rect nsc $x1 [expr {$y - 16}] $x2 [expr {$y + 16}]
+        paint_rect nsd [expr {$x1 - 14}] [expr {$y - 30}] [expr {$x2 + 14}] [expr {$y + 30}]
+    }
+    paint_rect m1 [expr {$x1 - 10}] [expr {$y - 16}] [expr {$x2 + 10}] [expr {$y + 16}]
+    paint_rect m1 [expr {$x1 - 10}] [expr {$y - 30}] [expr {$x1 + 50}] [expr {$y + 30}]
+    via_at via1 [expr {$x1 + 20}] $y
+}
+
+# Draw one block: rows of items from the bottom up, a channel of tracks below and above each row,
+# and a spine on Metal4 at the right for every net that spans channels or leaves the block.
+proc build_block {name rows exports} {
+    global track_pitch spine_pitch item_gap blocks current_block
+    set current_block $name
+    load $name -silent
+    select top cell
+    delete
+
+    # Lay each row out along x and collect its pins by channel
+    set layouts {}
+    set row_index 0
+    foreach row $rows {
+        lassign $row gap items
+        set x 240
+        set placed {}
+        set low 0
+        set high 0
+        set tap none
+        foreach item $items {
+            set info [describe $item]
+            set origin [expr {$x - [dict get $info left]}]
+            dict set info x $origin
+            lappend placed $info
+            set x [expr {$origin + [dict get $info right] + $gap}]
+            set low [expr {min($low, [dict get $info bottom])}]
+            set high [expr {max($high, [dict get $info top])}]
+            if {[dict get $info tap] ne "none"} {
+                set tap [dict get $info tap]
+            }
+        }
+        if {$tap ne "none"} {
+            set low [expr {min($low, -340)}]
+        }
+        lappend layouts [dict create items $placed low $low high $high width $x tap $tap]
+        incr row_index
+    }
+
+    # Channel nets: below row r is channel 2r, above it 2r+1
+    array unset channel
+    set row_index 0
+    foreach layout $layouts {
+        foreach info [dict get $layout items] {
+            foreach pin [dict get $info pins] {
+                set which [expr {2 * $row_index + ([lindex $pin 3] eq "up")}]
+                lappend channel($which) [lindex $pin 0]
+            }
+        }
+        if {[dict get $layout tap] eq "nmos"} {
+            lappend channel([expr {2 * $row_index}]) VSS
+        } elseif {[dict get $layout tap] eq "pmos"} {
+            lappend channel([expr {2 * $row_index}]) VDD
+        }
+        incr row_index
+    }
+
+    # Heights and tracks, from the bottom up
+    set y 0
+    set row_index 0
+    set bases {}
+    array unset track
+    set count [llength $layouts]
+    foreach layout $layouts {
+        foreach side {0 1} {
+            set which [expr {2 * $row_index + $side}]
+            set nets {}
+            if {[info exists channel($which)]} {
+                set nets [lsort -unique $channel($which)]
+                set nets [lsort -command by_rank $nets]
+            }
+            if {$side == 0} {
+                set y [expr {$y + 200}]
+                foreach net $nets {
+                    set track($which,$net) $y
+                    incr y $track_pitch
+                }
+                set y [expr {$y + 160 - [dict get $layout low]}]
+                lappend bases $y
+                set y [expr {$y + [dict get $layout high] + 200}]
+            } else {
+                foreach net $nets {
+                    set track($which,$net) $y
+                    incr y $track_pitch
+                }
+                set y [expr {$y + 100}]
+            }
+        }
+        incr row_index
+    }
+    set height $y
+
+    # Place the items and draw their stubs
+    set width 0
+    set row_index 0
+    foreach layout $layouts base $bases {
+        set width [expr {max($width, [dict get $layout width])}]
+        foreach info [dict get $layout items] {
+            set x [dict get $info x]
+            if {[dict exists $info transform]} {
+                place [dict get $info cell] [expr {$x + [dict get $info origin]}] $base [dict get $info transform]
+            } elseif {[dict get $info cell] ne ""} {
+                place [dict get $info cell] $x [expr {$base + [dict get $info lift]}]
+            }
+            if {[dict exists $info patches]} {
+                foreach patch [dict get $info patches] {
+                    lassign $patch layer x1 y1 x2 y2
+                    paint_rect $layer [expr {$x + $x1}] [expr {$base + $y1}] [expr {$x + $x2}] [expr {$base + $y2}]
+                }
+            }
+            foreach pin [dict get $info pins] {
+                lassign $pin net px py direction layer
+                set which [expr {2 * $row_index + ($direction eq "up")}]
+                set px [expr {$x + $px}]
+                set py [expr {$base + $py}]
+                stub $layer $px $py $track($which,$net)
+                lappend spans($which,$net) $px
+            }
+        }
+
+        # Tap strip and well for MOS rows
+        set tap [dict get $layout tap]
+        if {$tap ne "none"} {
+            set ty [expr {$base - 200}]
+            tap_strip $tap 100 [expr {[dict get $layout width] - 100}] $ty
+            stub m2 120 $ty $track([expr {2 * $row_index}],[expr {$tap eq "nmos" ? "VSS" : "VDD"}])
+            lappend spans([expr {2 * $row_index}],[expr {$tap eq "nmos" ? "VSS" : "VDD"}]) 120
+            if {$tap eq "pmos"} {
+                paint_rect nwell 0 [expr {$ty - 90}] [expr {[dict get $layout width] + 20}] \
+                    [expr {$base + [dict get $layout high] + 20}]
+            }
+        }
+        incr row_index
+    }
+
+    # Spines for nets in several channels or leaving the block
+    set channels_of [dict create]
+    foreach key [array names track] {
+        lassign [split $key ,] which net
+        dict lappend channels_of $net $which
+    }
+    set spine_nets {}
+    foreach net [dict keys $channels_of] {
+        if {[llength [dict get $channels_of $net]] > 1 || [lsearch -exact $exports $net] >= 0} {
+            lappend spine_nets $net
+        }
+    }
+    set spine_nets [lsort -command by_rank $spine_nets]
+    set x [expr {$width + 300}]
+    set ports [dict create]
+    foreach net $spine_nets {
+        set ys {}
+        foreach which [dict get $channels_of $net] {
+            lappend ys $track($which,$net)
+            lappend spans($which,$net) $x
+            via_at via3 $x $track($which,$net)
+        }
+        set top [tcl::mathfunc::max {*}$ys]
+        if {[lsearch -exact $exports $net] >= 0} {
+            set top $height
+            dict set ports $net $x
+        }
+        paint_rect m4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {$top + 30}]
+        incr x $spine_pitch
+    }
+    set width [expr {$x + 200}]
+
+    # Tracks
+    foreach key [array names spans] {
+        set xs $spans($key)
+        set y $track($key)
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 50}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 50, $left + 200)}]
+        paint_rect m3 $left [expr {$y - 20}] $right [expr {$y + 20}]
+    }
+
+    # Port labels at the top of each spine
+    set index 1
+    foreach net $exports {
+        if {![dict exists $ports $net]} {
+            error "$name: net $net has no spine"
+        }
+        set x [dict get $ports $net]
+        box values [expr {$x - 30}]i [expr {$height}]i [expr {$x + 30}]i [expr {$height + 30}]i
+        label $net c metal4
+        port make $index
+        incr index
+    }
+    set blocks($name) [dict create width $width height [expr {$height + 30}] ports $ports]
+    puts "layout: $name is [expr {$width / 200.0}] um by [expr {$height / 200.0}] um"
+}
+
+# MOS item from the size table
+proc ota_mos {type key d g s} {
+    global size
+    return [list mos $type {*}$size($key) $d $g $s]
+}
+
+# OTA rows
+proc ota_rows {} {
+    global cap_side item_gap cap_gap
+    set core_n {}
+    foreach {key d g s} {
+        MB0 IB IB VSS    MT tail IB VSS   MCT ctail IB VSS  MSB pbias IB VSS
+        MSC vcp IB VSS   MSR vph IB VSS   MRT rtail IB VSS  MCN vcn vcn qcn
+        MCR qcn vcn rtail  MRE VDD VCM rtail  MRN vnl vnl VSS
+        M1 xp INP tail   M1 xn INN tail   M2 v1p vcn xp     M2 v1n vcn xn
+        MC pd ctrl ctail MC pr VCM ctail  M6 OUTP ngp VSS   M6 OUTN ngn VSS
+    } {
+        lappend core_n [ota_mos nmos $key $d $g $s]
+    }
+    set core_p {}
+    foreach {key d g s} {
+        MPB pbias pbias VDD  MPC vcn pbias VDD  MPR vnl pbias VDD  MCP vcp vcp VDD
+        MRP vph vph VDD      M3 v1p vcp yp      M3 v1n vcp yn      M4 yp pd VDD
+        M4 yn pd VDD         MD pd pd VDD       MD pr pr VDD       M5 OUTP v1p VDD
+        M5 OUTN v1n VDD
+    } {
+        lappend core_p [ota_mos pmos $key $d $g $s]
+    }
+
+    # Level-shift refresh and common-mode refresh switches
+    set switch_n {}
+    set switch_p {}
+    foreach side {p n} {
+        foreach {bank on off} {1 P1 P2 2 P2 P1} {
+            lappend switch_n [ota_mos nmos refresh r${bank}b$side $on vnl]
+            lappend switch_n [ota_mos nmos refresh r${bank}b$side $off ng$side]
+            lappend switch_p [ota_mos pmos refresh r${bank}a$side ${on}B vph]
+            lappend switch_p [ota_mos pmos refresh r${bank}a$side ${off}B v1$side]
+        }
+        set out [string toupper OUT$side]
+        foreach {bank hold share} {1 P1 P2 2 P2 P1} {
+            foreach {plate node} [list s${bank}o$side VCM s${bank}c$side VCM s${bank}o$side $out s${bank}c$side ctrl] \
+                    phase [list $hold $hold $share $share] {
+                lappend switch_n [ota_mos nmos refresh $plate $phase $node]
+                lappend switch_p [ota_mos pmos refresh $plate ${phase}B $node]
+            }
+        }
+    }
+
+    # Capacitors, top plate first
+    set caps {}
+    foreach side {p n} {
+        set out [string toupper OUT$side]
+        lappend caps [list cap $cap_side(CC) x$side $out] [list cap $cap_side(CB) ng$side v1$side]
+        lappend caps [list cap $cap_side(CR) r1a$side r1b$side] [list cap $cap_side(CR) r2a$side r2b$side]
+        lappend caps [list cap $cap_side(CS) ctrl $out]
+        lappend caps [list cap $cap_side(CSR) s1c$side s1o$side] [list cap $cap_side(CSR) s2c$side s2o$side]
+    }
+    return [list [list $item_gap $core_n] [list $item_gap $switch_n] [list $item_gap $core_p] \
+                [list $item_gap $switch_p] [list $cap_gap $caps]]
+}
+
+# Array of unit capacitors: 4 by 8 active units in a ring of dummies
+# Each group's units are point-symmetric about the centre, and paths A and B alternate like a chessboard.
+proc array_rows {} {
+    global cap_unit array_gap
+    set pairs {
+        {0 0} {A dp} {0 2} {A ip} {0 4} {A fp} {0 6} {A dn}
+        {1 1} {A dp} {1 3} {A fn} {1 5} {A in} {1 7} {A dn}
+        {0 7} {B dp} {0 5} {B ip} {0 3} {B fp} {0 1} {B dn}
+        {1 6} {B dp} {1 4} {B fn} {1 2} {B in} {1 0} {B dn}
+    }
+    foreach {place group} $pairs {
+        lassign $place row column
+        set unit($row,$column) $group
+        set unit([expr {3 - $row}],[expr {7 - $column}]) $group
+    }
+    set rows {}
+    for {set row -1} {$row <= 4} {incr row} {
+        set items {}
+        for {set column -1} {$column <= 8} {incr column} {
+            if {[info exists unit($row,$column)]} {
+                lassign $unit($row,$column) path branch
+                set p [string tolower $path]
+                switch -- $branch {
+                    fp {set nets [list sum${p}p OUT${path}P]}
+                    fn {set nets [list sum${p}n OUT${path}N]}
+                    ip {set nets [list t${p}ip b${p}ip]}
+                    in {set nets [list t${p}in b${p}in]}
+                    dp {set nets [list t${p}dp b${p}dp]}
+                    dn {set nets [list t${p}dn b${p}dn]}
+                }
+            } else {
+                set nets {VSS VSS}
+            }
+            lappend items [list cap $cap_unit {*}$nets]
+        }
+        lappend rows [list $array_gap $items]
+    }
+    return $rows
+}
+
+# Switches of one path: CF reset, CI top and bottom plates, 2CF plates
+proc path_switches {path type} {
+    global switch_l_n switch_l_p reset_w ci_switch_w cf2_switch_w
+    set p [string tolower $path]
+    if {$path eq "A"} {
+        set hold P1
+        set share P2
+        set early P1E
+    } else {
+        set hold P2
+        set share P1
+        set early P2E
+    }
+    set suffix [expr {$type eq "pmos" ? "B" : ""}]
+    set l [expr {$type eq "pmos" ? $switch_l_p : $switch_l_n}]
+    set items {}
+    foreach side {p n} other {n p} {
+        set sign [string toupper $side]
+        set inverse [string toupper $other]
+        set reference [expr {$side eq "p" ? "VREFP" : "VREFN"}]
+        set opposite [expr {$side eq "p" ? "VREFN" : "VREFP"}]
+        lappend items [list mos $type $reset_w $l 1 sum$p$side RESET$path$suffix OUT$path$sign]
+        lappend items [list mos $type $ci_switch_w $l 1 t${p}i$side $early$suffix VCM]
+        lappend items [list mos $type $ci_switch_w $l 1 t${p}i$side SUM$path$suffix sum$p$other]
+        lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side INPUT$path$suffix IN$sign]
+        lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side MID$path$suffix VCM]
+        lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side POS$path$suffix $reference]
+        lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side NEG$path$suffix $opposite]
+        lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $hold$suffix OUT$path$inverse]
+        lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $share$suffix VCM]
+        lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side $early$suffix VCM]
+        lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side SUM$path$suffix sum$p$side]
+    }
+    return $items
+}
+
+# Build the OTA, the array and the core
+set ota_ports {VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B}
+build_block resonator_ota [ota_rows] $ota_ports
+
+set array_nets {VSS}
+foreach p {a b} {
+    set path [string toupper $p]
+    lappend array_nets sum${p}p OUT${path}P sum${p}n OUT${path}N
+    foreach branch {ip in dp dn} {
+        lappend array_nets t$p$branch b$p$branch
+    }
+}
+build_block resonator_array [array_rows] $array_nets
+
+set core_ports {VDD VSS INP INN VREFP VREFN VCM P1 P1B P2 P2B P1E P1EB P2E P2EB
+    SUMA SUMAB INPUTA INPUTAB MIDA MIDAB POSA POSAB NEGA NEGAB RESETA RESETAB
+    SUMB SUMBB INPUTB INPUTBB MIDB MIDBB POSB POSBB NEGB NEGBB RESETB RESETBB
+    IBA IBB OUTAP OUTAN OUTBP OUTBN}
+set ota_a [dict create VDD VDD VSS VSS INP suman INN sumap OUTP OUTAP OUTN OUTAN VCM VCM IB IBA \
+               P1 P1 P1B P1B P2 P2 P2B P2B]
+set ota_b [dict create VDD VDD VSS VSS INP sumbn INN sumbp OUTP OUTBP OUTN OUTBN VCM VCM IB IBB \
+               P1 P2 P1B P2B P2 P1 P2B P1B]
+set array_map [dict create]
+foreach net $array_nets {
+    dict set array_map $net $net
+}
+set ota_width [dict get $blocks(resonator_ota) width]
+set array_width [dict get $blocks(resonator_array) width]
+set switch_gap [expr {$ota_width + $array_width - 2400}]
+set rows [list \
+    [list 600 [list [list inst resonator_ota "" $ota_a] [list inst resonator_array "" $array_map] \
+                   [list inst resonator_ota h $ota_b]]] \
+    [list $item_gap [concat [path_switches A nmos] [list [list gap $switch_gap]] [path_switches B nmos]]] \
+    [list $item_gap [concat [path_switches A pmos] [list [list gap $switch_gap]] [path_switches B pmos]]]]
+build_block resonator $rows $core_ports
+
+# Write the core with its cells
+select top cell
+cd $out_dir
+writeall force
+gds write resonator.gds
+puts "layout: wrote [file join $out_dir resonator.gds]"
+quit -noprompt
