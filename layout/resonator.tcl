@@ -52,14 +52,16 @@ proc via_at {layer x y} {
     paint_rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
 
-# Track order in a channel: outputs at the bottom, summing nodes at the top, supplies between
+# Track order in a channel: outputs at the bottom, summing nodes at the top with VCM between them
 proc rank {net} {
     switch -regexp -- $net {
-        {^OUT} {return 0}
-        {^VSS$} {return 1}
-        {^VDD$} {return 2}
-        {^VCM$} {return 8}
-        {^(sum[ab][pn]|INP|INN)$} {return 9}
+        {^OUT[AB]?P$} {return 0}
+        {^OUT[AB]?N$} {return 1}
+        {^VSS$} {return 2}
+        {^VDD$} {return 3}
+        {^(sum[ab]n|INP)$} {return 8}
+        {^VCM$} {return 9}
+        {^(sum[ab]p|INN)$} {return 10}
         default {return 5}
     }
 }
@@ -129,9 +131,11 @@ proc mos_item {item} {
     lassign $device_boxes($cell) x1 y1 x2 y2
     set pitch [expr {[u $l] + 76}]
 
-    # Gate contacts sit on the row's base line
-    set lift [expr {-$device_gates($cell)}]
-    set stripe [expr {$lift + $device_stripes($cell)}]
+    # Diffusion tops sit on the row's base line, so that the stubs to the channel above stay short
+    set half [expr {round($per_finger * 100)}]
+    set lift [expr {-$device_stripes($cell) - $half}]
+    set stripe [expr {-$half}]
+    set gate [expr {$lift + $device_gates($cell)}]
     set pins {}
     set patches {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -143,16 +147,14 @@ proc mos_item {item} {
     # Gates leave on Metal1 below the contact, so that no Metal2 sits next to the stripes
     for {set k 0} {$k < $nf} {incr k} {
         set x [expr {(2 * $k + 1 - $nf) * $pitch / 2}]
-        lappend pins [list $g $x -80 down m2]
-        lappend patches [list m1 [expr {$x - 24}] -120 [expr {$x + 24}] 10]
-        lappend patches [list via1 [expr {$x - 20}] -100 [expr {$x + 20}] -60]
+        lappend pins [list $g $x [expr {$gate - 80}] down m2]
+        lappend patches [list m1 [expr {$x - 24}] [expr {$gate - 120}] [expr {$x + 24}] [expr {$gate + 10}]]
+        lappend patches [list via1 [expr {$x - 20}] [expr {$gate - 100}] [expr {$x + 20}] [expr {$gate - 60}]]
     }
-    return [dict create cell $cell left $x1 right $x2 bottom [expr {min($y1 + $lift, -120)}] \
+    return [dict create cell $cell left $x1 right $x2 bottom [expr {min($y1 + $lift, $gate - 120)}] \
                 top [expr {$y2 + $lift}] lift $lift pins $pins patches $patches tap $type]
 }
 
-# Capacitor item: {cap side top bottom}
-# Both plates leave downwards: the bottom plate on Metal5 at the left, the top plate on TopMetal1 at the right.
 proc cap_item {item} {
     lassign $item kind side top bottom
     set cell [device_cell cap_cmim [list w $side l $side]]
@@ -183,8 +185,10 @@ proc inst_item {item} {
                 lift 0 origin $origin transform $transform pins $pins tap none]
 }
 
+# Place holders: a slot of spines, a mark on x, or a move to a mark
 proc gap_item {item} {
-    return [dict create cell "" left 0 right [lindex $item 1] bottom 0 top 0 lift 0 pins {} tap none]
+    lassign $item kind name
+    return [dict create $kind $name pins {} tap none]
 }
 
 proc describe {item} {
@@ -192,7 +196,7 @@ proc describe {item} {
         mos {return [mos_item $item]}
         cap {return [cap_item $item]}
         inst {return [inst_item $item]}
-        gap {return [gap_item $item]}
+        slot - mark - at {return [gap_item $item]}
     }
     error "unknown item $item"
 }
@@ -241,7 +245,8 @@ proc tap_strip {type x1 x2 y} {
 }
 
 # Draw one block: rows of items from the bottom up, a channel of tracks below and above each row,
-# and a spine on Metal4 at the right for every net that spans channels or leaves the block.
+# and a spine on Metal4 for every net that spans channels or leaves the block. A spine stands in the
+# slot that spine_slot names for its net, or else at the right of the block.
 proc build_block {name rows exports} {
     global track_pitch spine_pitch item_gap blocks current_block
     set current_block $name
@@ -249,81 +254,119 @@ proc build_block {name rows exports} {
     select top cell
     delete
 
-    # Lay each row out along x and collect its pins by channel
-    set layouts {}
+    # Describe the items and collect the nets of each channel: below row r is channel 2r, above it 2r+1
+    array unset channel
+    set described {}
     set row_index 0
     foreach row $rows {
         lassign $row gap items
+        set infos {}
+        set tap none
+        foreach item $items {
+            set info [describe $item]
+            lappend infos $info
+            foreach pin [dict get $info pins] {
+                lappend channel([expr {2 * $row_index + ([lindex $pin 3] eq "up")}]) [lindex $pin 0]
+            }
+            if {[dict get $info tap] ne "none"} {
+                set tap [dict get $info tap]
+            }
+        }
+        if {$tap ne "none"} {
+            lappend channel([expr {2 * $row_index}]) [expr {$tap eq "nmos" ? "VSS" : "VDD"}]
+        }
+        lappend described [list $gap $infos $tap]
+        incr row_index
+    }
+
+    # Spine nets and their slots
+    set channels_of [dict create]
+    foreach which [array names channel] {
+        foreach net [lsort -unique $channel($which)] {
+            dict lappend channels_of $net $which
+        }
+    }
+    set slots [dict create]
+    foreach net [lsort -command by_rank [dict keys $channels_of]] {
+        if {[llength [dict get $channels_of $net]] > 1 || [lsearch -exact $exports $net] >= 0} {
+            dict lappend slots [spine_slot $name $net] $net
+        }
+    }
+
+    # Lay each row out along x
+    set layouts {}
+    array unset marks
+    array unset slot_x
+    foreach row $described {
+        lassign $row gap infos tap
         set x 240
         set placed {}
         set low 0
         set high 0
-        set tap none
-        foreach item $items {
-            set info [describe $item]
+        foreach info $infos {
+            if {[dict exists $info slot]} {
+                set slot [dict get $info slot]
+                set slot_x($slot) $x
+                set count 0
+                if {[dict exists $slots $slot]} {
+                    set count [spine_span [dict get $slots $slot]]
+                }
+                incr x [expr {$count * $spine_pitch + 400}]
+                continue
+            }
+            if {[dict exists $info mark]} {
+                set marks([dict get $info mark]) $x
+                continue
+            }
+            if {[dict exists $info at]} {
+                set x [expr {max($x, $marks([dict get $info at]))}]
+                continue
+            }
             set origin [expr {$x - [dict get $info left]}]
             dict set info x $origin
             lappend placed $info
             set x [expr {$origin + [dict get $info right] + $gap}]
             set low [expr {min($low, [dict get $info bottom])}]
             set high [expr {max($high, [dict get $info top])}]
-            if {[dict get $info tap] ne "none"} {
-                set tap [dict get $info tap]
-            }
         }
+        set tap_y 0
         if {$tap ne "none"} {
-            set low [expr {min($low, -340)}]
+            set tap_y [expr {$low - 140}]
+            set low [expr {$tap_y - 150}]
         }
-        lappend layouts [dict create items $placed low $low high $high width $x tap $tap]
-        incr row_index
+        lappend layouts [dict create items $placed low $low high $high width $x tap $tap tap_y $tap_y]
     }
 
-    # Channel nets: below row r is channel 2r, above it 2r+1
-    array unset channel
-    set row_index 0
-    foreach layout $layouts {
-        foreach info [dict get $layout items] {
-            foreach pin [dict get $info pins] {
-                set which [expr {2 * $row_index + ([lindex $pin 3] eq "up")}]
-                lappend channel($which) [lindex $pin 0]
-            }
-        }
-        if {[dict get $layout tap] eq "nmos"} {
-            lappend channel([expr {2 * $row_index}]) VSS
-        } elseif {[dict get $layout tap] eq "pmos"} {
-            lappend channel([expr {2 * $row_index}]) VDD
-        }
-        incr row_index
-    }
-
-    # Heights and tracks, from the bottom up
+    # Heights and tracks, from the bottom up; summing nodes keep a free track on either side
     set y 0
     set row_index 0
     set bases {}
     array unset track
-    set count [llength $layouts]
     foreach layout $layouts {
         foreach side {0 1} {
             set which [expr {2 * $row_index + $side}]
             set nets {}
             if {[info exists channel($which)]} {
-                set nets [lsort -unique $channel($which)]
-                set nets [lsort -command by_rank $nets]
+                set nets [lsort -command by_rank [lsort -unique $channel($which)]]
             }
             if {$side == 0} {
                 set y [expr {$y + 200}]
-                foreach net $nets {
-                    set track($which,$net) $y
+            }
+            foreach net $nets {
+                if {[rank $net] >= 8} {
                     incr y $track_pitch
                 }
+                set track($which,$net) $y
+                incr y $track_pitch
+                if {[rank $net] >= 8} {
+                    incr y $track_pitch
+                }
+            }
+            if {$side == 0} {
                 set y [expr {$y + 160 - [dict get $layout low]}]
                 lappend bases $y
                 set y [expr {$y + [dict get $layout high] + 200}]
             } else {
-                foreach net $nets {
-                    set track($which,$net) $y
-                    incr y $track_pitch
-                }
                 set y [expr {$y + 100}]
             }
         }
@@ -362,57 +405,70 @@ proc build_block {name rows exports} {
         # Tap strip and well for MOS rows
         set tap [dict get $layout tap]
         if {$tap ne "none"} {
-            set ty [expr {$base - 200}]
-            tap_strip $tap 100 [expr {[dict get $layout width] - 100}] $ty
-            stub m2 120 $ty $track([expr {2 * $row_index}],[expr {$tap eq "nmos" ? "VSS" : "VDD"}])
-            lappend spans([expr {2 * $row_index}],[expr {$tap eq "nmos" ? "VSS" : "VDD"}]) 120
+            set ty [expr {$base + [dict get $layout tap_y]}]
+            set supply [expr {$tap eq "nmos" ? "VSS" : "VDD"}]
+            set row_width [dict get $layout width]
+            tap_strip $tap 100 [expr {$row_width - 100}] $ty
+            stub m2 120 $ty $track([expr {2 * $row_index}],$supply)
+            lappend spans([expr {2 * $row_index}],$supply) 120
             if {$tap eq "pmos"} {
-                paint_rect nwell 0 [expr {$ty - 90}] [expr {[dict get $layout width] + 20}] \
+                paint_rect nwell 0 [expr {$ty - 90}] [expr {$row_width + 20}] \
                     [expr {$base + [dict get $layout high] + 20}]
             }
         }
         incr row_index
     }
 
-    # Spines for nets in several channels or leaving the block
-    set channels_of [dict create]
-    foreach key [array names track] {
-        lassign [split $key ,] which net
-        dict lappend channels_of $net $which
-    }
-    set spine_nets {}
-    foreach net [dict keys $channels_of] {
-        if {[llength [dict get $channels_of $net]] > 1 || [lsearch -exact $exports $net] >= 0} {
-            lappend spine_nets $net
-        }
-    }
-    set spine_nets [lsort -command by_rank $spine_nets]
-    set x [expr {$width + 300}]
+    # Spines in their slots
+    set right [expr {$width + 300}]
     set ports [dict create]
-    foreach net $spine_nets {
-        set ys {}
-        foreach which [dict get $channels_of $net] {
-            lappend ys $track($which,$net)
-            lappend spans($which,$net) $x
-            via_at via3 $x $track($which,$net)
+    dict for {slot nets} $slots {
+        if {$slot eq "right"} {
+            set x $right
+        } else {
+            set x [expr {$slot_x($slot) + 200}]
         }
-        set top [tcl::mathfunc::max {*}$ys]
-        if {[lsearch -exact $exports $net] >= 0} {
-            set top $height
-            dict set ports $net $x
+        foreach net $nets {
+            if {[rank $net] >= 8} {
+                incr x $spine_pitch
+            }
+            set ys {}
+            foreach which [dict get $channels_of $net] {
+                lappend ys $track($which,$net)
+                lappend spans($which,$net) $x
+                via_at via3 $x $track($which,$net)
+            }
+            set top [tcl::mathfunc::max {*}$ys]
+            if {[lsearch -exact $exports $net] >= 0} {
+                set top $height
+                dict set ports $net $x
+            }
+            paint_rect m4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {$top + 30}]
+            incr x $spine_pitch
+            if {[rank $net] >= 8} {
+                incr x $spine_pitch
+            }
         }
-        paint_rect m4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {$top + 30}]
-        incr x $spine_pitch
+        if {$slot eq "right"} {
+            set right $x
+        }
     }
-    set width [expr {$x + 200}]
+    set width [expr {max($width, $right) + 200}]
 
-    # Tracks
-    foreach key [array names spans] {
+    # Tracks, with a label naming each inner net once
+    set named {}
+    foreach key [lsort [array names spans]] {
         set xs $spans($key)
         set y $track($key)
         set left [expr {[tcl::mathfunc::min {*}$xs] - 50}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 50, $left + 200)}]
         paint_rect m3 $left [expr {$y - 20}] $right [expr {$y + 20}]
+        set net [lindex [split $key ,] 1]
+        if {[lsearch -exact $exports $net] < 0 && [lsearch -exact $named $net] < 0} {
+            box values ${left}i [expr {$y - 20}]i [expr {$left + 40}]i [expr {$y + 20}]i
+            label $net c metal3
+            lappend named $net
+        }
     }
 
     # Port labels at the top of each spine
@@ -429,6 +485,40 @@ proc build_block {name rows exports} {
     }
     set blocks($name) [dict create width $width height [expr {$height + 30}] ports $ports]
     puts "layout: $name is [expr {$width / 200.0}] um by [expr {$height / 200.0}] um"
+}
+
+# Spines that a slot holds, counting the free places around summing nodes
+proc spine_span {nets} {
+    set count 0
+    foreach net $nets {
+        incr count [expr {[rank $net] >= 8 ? 3 : 1}]
+    }
+    return $count
+}
+
+# Path of a net of the core, or "" for a shared one
+proc path_of {net} {
+    if {[regexp {^(sum|[tb])([ab])[idpn]*$} $net -> kind path]} {
+        return [string toupper $path]
+    }
+    if {[regexp {^(OUT|SUM|INPUT|MID|POS|NEG|RESET|IB)([AB])(B|P|N)?$} $net -> kind path]} {
+        return $path
+    }
+    return ""
+}
+
+# Each path's spines stand beside its own side of the array; shared ones stand at the right
+proc spine_slot {block net} {
+    if {$block eq "resonator_ota"} {
+        return right
+    }
+    set path [path_of $net]
+    if {$path eq "A"} {
+        return A
+    } elseif {$path eq "B" && $block eq "resonator"} {
+        return B
+    }
+    return right
 }
 
 # MOS item from the size table
@@ -528,7 +618,7 @@ proc array_rows {} {
             }
             lappend items [list cap $cap_unit {*}$nets]
         }
-        lappend rows [list $array_gap $items]
+        lappend rows [list $array_gap [concat [list [list slot A]] $items]]
     }
     return $rows
 }
@@ -595,14 +685,11 @@ set array_map [dict create]
 foreach net $array_nets {
     dict set array_map $net $net
 }
-set ota_width [dict get $blocks(resonator_ota) width]
-set array_width [dict get $blocks(resonator_array) width]
-set switch_gap [expr {$ota_width + $array_width - 2400}]
 set rows [list \
-    [list 600 [list [list inst resonator_ota "" $ota_a] [list inst resonator_array "" $array_map] \
-                   [list inst resonator_ota h $ota_b]]] \
-    [list $item_gap [concat [path_switches A nmos] [list [list gap $switch_gap]] [path_switches B nmos]]] \
-    [list $item_gap [concat [path_switches A pmos] [list [list gap $switch_gap]] [path_switches B pmos]]]]
+    [list 600 [list [list inst resonator_ota "" $ota_a] [list slot A] [list inst resonator_array "" $array_map] \
+                   [list slot B] [list mark ota_b] [list inst resonator_ota h $ota_b]]] \
+    [list $item_gap [concat [path_switches A nmos] [list [list at ota_b]] [path_switches B nmos]]] \
+    [list $item_gap [concat [path_switches A pmos] [list [list at ota_b]] [path_switches B pmos]]]]
 build_block resonator $rows $core_ports
 
 # Write the core with its cells

@@ -13,7 +13,7 @@ proc report {figures} {
 }
 
 if {[llength $argv] != 1 || ![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "usage: SIGNOFF_DIR=run-folder tclsh post.tcl ring|match|loop|startup|testmode"
+    puts stderr "usage: SIGNOFF_DIR=run-folder tclsh post.tcl ring|core|match|loop|startup|testmode"
     exit 2
 }
 set folder $env(SIGNOFF_DIR)
@@ -22,6 +22,10 @@ switch -- [lindex $argv 0] {
     ring {
         set data [wrdata::read [file join $folder ring.txt]]
         report [ring::figures [wrdata::column $data ring_a] [wrdata::column $data ring_b]]
+    }
+    core {
+        set data [wrdata::read [file join $folder core.txt]]
+        report [ring::core_figures [wrdata::column $data ring_a] [wrdata::column $data ring_b]]
     }
     match {
         set data [wrdata::read [file join $folder match.txt]]

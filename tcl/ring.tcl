@@ -63,3 +63,22 @@ proc ::ring::figures {statesA statesB} {
     return [dict create radius_a [radius $statesA] radius_b [radius $statesB] \
                 centre_error_pct [centre $statesA $statesB]]
 }
+
+# Worse path's radius error |r - 1| in percent
+proc ::ring::radius_error {radiusA radiusB} {
+    foreach radius [list $radiusA $radiusB] {
+        if {![string is double -strict $radius] || $radius <= 0.0} {
+            error "ring: radius $radius is not a positive number"
+        }
+    }
+    return [expr {100.0 * max(abs($radiusA - 1.0), abs($radiusB - 1.0))}]
+}
+
+# Figures of the drawn core's bench
+proc ::ring::core_figures {statesA statesB} {
+    set radiusA [radius $statesA]
+    set radiusB [radius $statesB]
+    return [dict create radius_a $radiusA radius_b $radiusB \
+                radius_error_pct [radius_error $radiusA $radiusB] \
+                centre_error_pct [centre $statesA $statesB]]
+}

@@ -71,4 +71,23 @@ test unequal-paths {paths of unequal length fail} -body {
     ring::centre [decay 0.4 1.0 32] [decay 0.4 1.0 31]
 } -returnCodes error -match glob -result {ring: paths have 32 and 31 states}
 
+
+test radius-error-worse-path {the worse path sets the error, in either order} -body {
+    list [format %.3f [ring::radius_error 0.996 1.002]] [format %.3f [ring::radius_error 1.002 0.996]]
+} -result {0.400 0.400}
+
+test radius-error-above-one {a radius above one counts as much as one below} -body {
+    format %.3f [ring::radius_error 1.003 0.999]
+} -result 0.300
+
+test radius-error-bad-input {a missing radius fails} -body {
+    ring::radius_error {} 0.998
+} -returnCodes error -match glob -result {ring: radius  is not a positive number}
+
+test core-figures {the core figures fit both paths and take the worse} -body {
+    set figures [ring::core_figures [decay 0.4 0.998 32] [decay 0.4 0.995 32]]
+    list [format %.4f [dict get $figures radius_a]] [format %.4f [dict get $figures radius_b]] \
+        [format %.3f [dict get $figures radius_error_pct]]
+} -result {0.9980 0.9950 0.500}
+
 cleanupTests
