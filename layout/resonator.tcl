@@ -23,8 +23,10 @@ set cap_unit 18.2
 array set cap_side {CC 16.3 CB 11.5 CR 5.1 CS 8.1 CSR 5.7}
 
 # Drawing pitches in internal units of 5 nm
+# Spines keep 8 um from the blocks beside them, where other nets' spines run in parallel.
 set track_pitch 120
 set spine_pitch 160
+set spine_margin 1600
 set item_gap 100
 set cap_gap 300
 set array_gap 200
@@ -248,7 +250,7 @@ proc tap_strip {type x1 x2 y} {
 # and a spine on Metal4 for every net that spans channels or leaves the block. A spine stands in the
 # slot that spine_slot names for its net, or else at the right of the block.
 proc build_block {name rows exports} {
-    global track_pitch spine_pitch item_gap blocks current_block
+    global track_pitch spine_pitch spine_margin item_gap blocks current_block
     set current_block $name
     load $name -silent
     select top cell
@@ -311,7 +313,7 @@ proc build_block {name rows exports} {
                 if {[dict exists $slots $slot]} {
                     set count [spine_span [dict get $slots $slot]]
                 }
-                incr x [expr {$count * $spine_pitch + 400}]
+                incr x [expr {$count * $spine_pitch + 2 * $spine_margin}]
                 continue
             }
             if {[dict exists $info mark]} {
@@ -420,13 +422,13 @@ proc build_block {name rows exports} {
     }
 
     # Spines in their slots
-    set right [expr {$width + 300}]
+    set right [expr {$width + $spine_margin}]
     set ports [dict create]
     dict for {slot nets} $slots {
         if {$slot eq "right"} {
             set x $right
         } else {
-            set x [expr {$slot_x($slot) + 200}]
+            set x [expr {$slot_x($slot) + $spine_margin}]
         }
         foreach net $nets {
             if {[rank $net] >= 8} {
@@ -453,7 +455,7 @@ proc build_block {name rows exports} {
             set right $x
         }
     }
-    set width [expr {max($width, $right) + 200}]
+    set width [expr {max($width, $right) - $spine_pitch + $spine_margin}]
 
     # Tracks, with a label naming each inner net once
     set named {}
