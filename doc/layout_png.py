@@ -15,12 +15,16 @@ view.load_layout(gds, 0)
 props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 if os.path.exists(props):
     view.load_layer_props(props)
-view.select_cell(view.active_cellview().layout().cell(cell).cell_index(), 0)
+top = view.active_cellview().layout().cell(cell)
+view.select_cell(top.cell_index(), 0)
 view.max_hier()
-view.zoom_fit()
+view.set_config("text-visible", "false")
+view.set_config("grid-visible", "false")
 
-# Render and save
-box = view.box()
+# Render the cell's own extent and save
+box = top.dbbox().enlarged(5, 5)
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
 print(f"layout_png: wrote {png}, {width} by {height}")
