@@ -24,8 +24,8 @@ array set cap_side {CC 16.3 CB 11.5 CR 5.1 CS 8.1 CSR 5.7}
 
 # Drawing pitches in internal units of 5 nm
 # Spines keep 8 um from the blocks beside them, where other nets' spines run in parallel.
-set track_pitch 120
-set spine_pitch 160
+set track_pitch 200
+set spine_pitch 200
 set spine_margin 1600
 set item_gap 100
 set cap_gap 300
@@ -54,18 +54,30 @@ proc via_at {layer x y} {
     paint_rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
 }
 
-# Track order in a channel: outputs at the bottom, summing nodes at the top with VCM between them
+# Track order in a channel: the outputs first with VSS between them, so that their stubs stay short, then
+# each side's inner nets, VDD, and last each summing node with the top plates that join it, VCM between the
+# two. The n side's inner nets come first, so that the 2CF- bottom plates run far from their top plates,
+# whose coupling would add to the branch and move the pole radius.
 proc rank {net} {
     switch -regexp -- $net {
         {^OUT[AB]?P$} {return 0}
-        {^OUT[AB]?N$} {return 1}
-        {^VSS$} {return 2}
-        {^VDD$} {return 3}
+        {^VSS$} {return 1}
+        {^OUT[AB]?N$} {return 2}
+        {^t[ab](dn|ip)$} {return 7}
         {^(sum[ab]n|INP)$} {return 8}
         {^VCM$} {return 9}
         {^(sum[ab]p|INN)$} {return 10}
-        default {return 5}
+        {^t[ab](dp|in)$} {return 11}
+        {^[a-z][a-z0-9]*n$} {return 3}
+        {^[a-z][a-z0-9]*p$} {return 5}
+        {^VDD$} {return 6}
+        default {return 4}
     }
+}
+
+# Summing nodes and the top plates that join them keep a free track on either side
+proc spaced {net} {
+    return [expr {[rank $net] >= 7 && [rank $net] <= 11}]
 }
 
 proc by_rank {a b} {
@@ -355,12 +367,12 @@ proc build_block {name rows exports} {
                 set y [expr {$y + 200}]
             }
             foreach net $nets {
-                if {[rank $net] >= 8} {
+                if {[spaced $net]} {
                     incr y $track_pitch
                 }
                 set track($which,$net) $y
                 incr y $track_pitch
-                if {[rank $net] >= 8} {
+                if {[spaced $net]} {
                     incr y $track_pitch
                 }
             }
@@ -431,7 +443,7 @@ proc build_block {name rows exports} {
             set x [expr {$slot_x($slot) + $spine_margin}]
         }
         foreach net $nets {
-            if {[rank $net] >= 8} {
+            if {[spaced $net]} {
                 incr x $spine_pitch
             }
             set ys {}
@@ -447,7 +459,7 @@ proc build_block {name rows exports} {
             }
             paint_rect m4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {$top + 30}]
             incr x $spine_pitch
-            if {[rank $net] >= 8} {
+            if {[spaced $net]} {
                 incr x $spine_pitch
             }
         }
@@ -493,7 +505,7 @@ proc build_block {name rows exports} {
 proc spine_span {nets} {
     set count 0
     foreach net $nets {
-        incr count [expr {[rank $net] >= 8 ? 3 : 1}]
+        incr count [expr {[spaced $net] ? 3 : 1}]
     }
     return $count
 }
@@ -640,8 +652,9 @@ proc path_switches {path type} {
     }
     set suffix [expr {$type eq "pmos" ? "B" : ""}]
     set l [expr {$type eq "pmos" ? $switch_l_p : $switch_l_n}]
-    set items {}
+    set sides {}
     foreach side {p n} other {n p} {
+        set items {}
         set sign [string toupper $side]
         set inverse [string toupper $other]
         set reference [expr {$side eq "p" ? "VREFP" : "VREFN"}]
@@ -657,8 +670,25 @@ proc path_switches {path type} {
         lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $share$suffix VCM]
         lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side $early$suffix VCM]
         lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side SUM$path$suffix sum$p$side]
+        lappend sides $items
+    }
+
+    # Side n is the mirror image of side p, so that each reset switch's output stripe is at an outer end,
+    # and path B is the mirror image of path A
+    lassign $sides items mirrored
+    foreach item [lreverse $mirrored] {
+        lappend items [mirror $item]
+    }
+    if {$path eq "B"} {
+        set items [lmap item [lreverse $items] {mirror $item}]
     }
     return $items
+}
+
+# MOS item with its stripes in the opposite order
+proc mirror {item} {
+    lassign $item kind type w l nf d g s
+    return [list $kind $type $w $l $nf $s $g $d]
 }
 
 # Build the OTA, the array and the core

@@ -62,12 +62,17 @@ Runs outside CI:
 |---|---|
 | `make switch-sweep` | on-resistance of every resonator switch type over the common mode, at ss_cold and ff_hot |
 | `make gmin` | the OTA testbench's operating point at gmin 1e-12 and 1e-10, every node within 10 mV |
+| `make layout-png` | redraws `doc/resonator_layout.png` from the resonator core's GDS |
+
+`make build` also draws the resonator core (`make layout`, Magic with the kit's device generators) into
+`build/layout/`, where `signoff/resonator.toml` finds it for DRC, LVS, extraction and the core bench.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, with `modulator` (the analog loop) and `mesring` (the top cell) |
+| `layout/` | the Magic script that draws the resonator core |
 | `rtl/` | the test-mode sequencer in SystemVerilog |
 | `scripts/` | synthesis of the sequencer with Yosys, and its conversion to a SPICE netlist of kit cells |
 | `bench/` | the ngspice testbenches and the modulator bench's Tcl driver |
