@@ -30,6 +30,18 @@ XW2 OPEN VSS cparasitic c=30f
 XW3 KICK VSS cparasitic c=30f
 XW4 CLR VSS cparasitic c=30f
 
+* Core outputs, references and input
+* The drawn core carries its own wiring, so these loads stand for the routes outside it.
+XWO0 outap VSS cparasitic c=20f
+XWO1 outan VSS cparasitic c=20f
+XWO2 outbp VSS cparasitic c=20f
+XWO3 outbn VSS cparasitic c=20f
+XWR0 VREFP VSS cparasitic c=50f
+XWR1 VREFN VSS cparasitic c=50f
+XWR2 VCM VSS cparasitic c=50f
+XWR3 INP VSS cparasitic c=30f
+XWR4 INN VSS cparasitic c=30f
+
 * Phase lines
 * Each runs from the clock generator across the core to every switch of its phase, about 250 um of metal.
 XWP0 P1 VSS cparasitic c=50f
