@@ -24,9 +24,14 @@ test:
 check: build test signoff
 
 # Run every configuration, and fail if any of them fails
+# The configurations run side by side, because the modulator bench alone sets the time of the longest.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	    echo "-- $$config"; $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "-- $$config"; cat build/signoff-$$name.log; \
+	    [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 # Convert the -6 dBFS tone at typical and print its figures

@@ -175,6 +175,45 @@ Two of the 30 fixed-seed mismatch samples of the ``match`` bench (samples 2 and 
 a mean of -0.001 % and a sigma of 0.054 %, so mean +/- 3 sigma is -0.16 to +0.16 %. The row stays
 pending until every sample runs.
 
+Drawn resonator core
+--------------------
+
+``layout/resonator.tcl`` draws the core in Magic from the kit's device generators: OTA A and OTA B as
+mirror images on either side of one array of 32 cmim units in a ring of 28 dummies, with the switches of
+each path beside it and each path's vertical spines on its own side of the array. The core is 862.7 x
+514.3 um (0.444 mm2). The array cell is 267.5 x 270.0 um with its channels, and its 6 x 10 grid of units
+spans 203.0 x 265.9 um. These failures were met on the way:
+
+- The generator gave two different devices the same hashed cell name, so one overwrote the other. Each
+  generated cell is renamed at once.
+- The generator's gate via on a 0.13 um gate sat 0.118 um from the stripe's Metal2 (M2.b). Gates are
+  now drawn without it and taken down on Metal1 to a via of the script's own.
+- The Metal1 stripes of the 0.3 um device were under the minimum area (M1.d). Each stripe gets a Metal1
+  patch.
+- With the gate via off, the gate label moves onto the gate, so placing devices by labels went wrong.
+  Devices are placed from their contact boxes.
+- The schematic's estimated wire loads count as ideal elements in LVS. The core's schematic has none;
+  the loads on its outputs, references and input moved to the modulator cell, where those routes run.
+- Every track first ran to spines at the far right, which gave each summing node 500 fF, 240 fF between
+  the two summing nodes of a path and 93 fF across paths. Each path's spines now stand beside its own
+  side of the array, and the summing-node load fell to about 130 fF.
+- Tracks ordered by name put a CI top plate beside its output (32 fF). They are now ranked by hand,
+  outputs first with VSS between them and free tracks around summing nodes and top plates.
+- Each reset switch's output stub ran beside its summing-node stub (about 2 fF). Outputs take the first
+  tracks, side n is mirrored and path B mirrors path A.
+
+The extracted netlist (``signoff extract``) gives 4.08, 4.31, 4.24 and 4.47 fF between each summing
+node and its own output (sumap-OUTAP, suman-OUTAN, sumbp-OUTBP, sumbn-OUTBN). Of this, about 1.5 fF a
+unit is the plate fringe that Magic puts on every unit, which scales CI, CF and 2CF alike and drops out
+of the radius. The rest, 0.7 to 0.9 fF a side once the top plates that join the summing node are
+counted, is over the 0.3 fF budget of the plan. The two paths' summing nodes couple by 2.31 fF.
+
+The core bench (``signoff/resonator.toml``) gives a radius error of 0.457 % at tt, 0.429 % at ss_cold and
+0.723 % at ff_hot on the extracted core, against 0.161 % at tt and 0.305 % at ff_hot on the schematic.
+The extracted netlist with its wiring capacitors removed gives 0.170 % at tt, so the drawn wiring costs
+0.3 to 0.4 %. The ff_hot row stays pending. ``signoff/mesring.toml`` still simulates the schematic of
+the core, because a modulator run on the extracted core takes more CPU time than CI allows so far.
+
 Crossings
 ---------
 
