@@ -66,12 +66,15 @@ Xfb2c k2o VSS cap_cmim w=9.07u l=9.07u
 Xfb2s f1 k2o VDD VSS sg13g2_inv_1
 
 * comparator strobes
-* STA rises a few gate delays after P2E falls and falls when P2E rises.
+* STA rises a few gate delays after P2 falls and falls when P2 rises.
+* The strobes follow the late phases. Taken from P2E, STA rose while the DAC was still opening the
+* top-plate switches to the summing node, and the comparator's kickback on the outputs moved charge
+* from CF onto CI and 2CF, which cost 0.45 % of pole radius at ff_hot.
 * inv_2: 20 fF comparator clock plus the DAC latch
-Xsa1 sa1 P2E VDD VSS sg13g2_inv_1
+Xsa1 sa1 P2 VDD VSS sg13g2_inv_1
 Xsa2 sa2 sa1 VDD VSS sg13g2_inv_1
 Xsa3 STA sa2 VDD VSS sg13g2_inv_2
-Xsb1 sb1 P1E VDD VSS sg13g2_inv_1
+Xsb1 sb1 P1 VDD VSS sg13g2_inv_1
 Xsb2 sb2 sb1 VDD VSS sg13g2_inv_1
 Xsb3 STB sb2 VDD VSS sg13g2_inv_2
 

@@ -87,35 +87,37 @@ XCCP xp OUTP cap_cmim w=16.3u l=16.3u
 XCCN xn OUTN cap_cmim w=16.3u l=16.3u
 
 * level shift to the NMOS output gates
-* 0.2 pF: 0.1 dB loss into the NMOS output gate
-XCBP ngp v1p cap_cmim w=11.5u l=11.5u
-XCBN ngn v1n cap_cmim w=11.5u l=11.5u
+* 0.6 pF: the NMOS gate floats on this capacitor, and its own gate-drain capacitance feeds the
+* output swing back onto it. At 0.2 pF that cancelled most of the first stage's signal there, and
+* the gain that the resonator saw fell to 65 dB at ff_hot while the .ac bench read 71 dB.
+XCBP ngp v1p cap_cmim w=20u l=20u
+XCBN ngn v1n cap_cmim w=20u l=20u
 
 * level shift refresh, side p
-* 40 fF refresh, one bank per phase
-XCR1P r1ap r1bp cap_cmim w=5.1u l=5.1u
-* 0.5u/0.13u switches: 40 fF settles in under 10 ns at ss_cold with little injection
-XSR1AP r1ap P1B vph VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR1BP r1bp P1 vnl VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR1CP r1ap P2B v1p VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR1DP r1bp P2 ngp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCR2P r2ap r2bp cap_cmim w=5.1u l=5.1u
-XSR2AP r2ap P2B vph VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR2BP r2bp P2 vnl VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR2CP r2ap P1B v1p VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR2DP r2bp P1 ngp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 120 fF refresh, one bank per phase, a fifth of the level shift so that it settles in about six periods
+XCR1P r1ap r1bp cap_cmim w=8.9u l=8.9u
+* 1.5u/0.13u switches: 120 fF settles in under 10 ns at ss_cold
+XSR1AP r1ap P1B vph VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR1BP r1bp P1 vnl VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR1CP r1ap P2B v1p VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR1DP r1bp P2 ngp VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCR2P r2ap r2bp cap_cmim w=8.9u l=8.9u
+XSR2AP r2ap P2B vph VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR2BP r2bp P2 vnl VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR2CP r2ap P1B v1p VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR2DP r2bp P1 ngp VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * level shift refresh, side n
-XCR1N r1an r1bn cap_cmim w=5.1u l=5.1u
-XSR1AN r1an P1B vph VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR1BN r1bn P1 vnl VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR1CN r1an P2B v1n VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR1DN r1bn P2 ngn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCR2N r2an r2bn cap_cmim w=5.1u l=5.1u
-XSR2AN r2an P2B vph VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR2BN r2bn P2 vnl VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR2CN r2an P1B v1n VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSR2DN r2bn P1 ngn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCR1N r1an r1bn cap_cmim w=8.9u l=8.9u
+XSR1AN r1an P1B vph VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR1BN r1bn P1 vnl VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR1CN r1an P2B v1n VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR1DN r1bn P2 ngn VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCR2N r2an r2bn cap_cmim w=8.9u l=8.9u
+XSR2AN r2an P2B vph VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR2BN r2bn P2 vnl VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR2CN r2an P1B v1n VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XSR2DN r2bn P1 ngn VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends ota_core
 
 .subckt ota_sense VDD VSS OUTP OUTN VCM ctrl P1 P1B P2 P2B
