@@ -94,7 +94,8 @@ XCBP ngp v1p cap_cmim w=20u l=20u
 XCBN ngn v1n cap_cmim w=20u l=20u
 
 * level shift refresh, side p
-* 120 fF refresh, one bank per phase, a fifth of the level shift so that it settles in about six periods
+* 120 fF refresh, one bank per phase: a fifth of the level shift, which then settles with a time
+* constant of about three periods
 XCR1P r1ap r1bp cap_cmim w=8.9u l=8.9u
 * 1.5u/0.13u switches: 120 fF settles in under 10 ns at ss_cold
 XSR1AP r1ap P1B vph VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
