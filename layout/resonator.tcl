@@ -15,12 +15,12 @@ array set size {
     MRT {2 2 2}      MCP {0.3 3 1}    MRP {5 0.25 1}   MRN {2.5 0.25 1}
     M1 {16 0.5 2}    M2 {8 0.3 2}     M3 {10 0.3 2}    M4 {3 0.5 3}
     MC {4 0.5 1}     MD {1 0.5 1}     M5 {40 0.25 8}   M6 {20 0.25 8}
-    refresh {0.5 0.13 1}
+    refresh {0.5 0.13 1} shift {1.5 0.13 1}
 }
 
 # Capacitor sides in um
 set cap_unit 18.2
-array set cap_side {CC 16.3 CB 11.5 CR 5.1 CS 8.1 CSR 5.7}
+array set cap_side {CC 16.3 CB 20 CR 8.9 CS 8.1 CSR 5.7}
 
 # Drawing pitches in internal units of 5 nm
 # Spines keep 8 um from the blocks beside them, where other nets' spines run in parallel.
@@ -569,10 +569,10 @@ proc ota_rows {} {
     set switch_p {}
     foreach side {p n} {
         foreach {bank on off} {1 P1 P2 2 P2 P1} {
-            lappend switch_n [ota_mos nmos refresh r${bank}b$side $on vnl]
-            lappend switch_n [ota_mos nmos refresh r${bank}b$side $off ng$side]
-            lappend switch_p [ota_mos pmos refresh r${bank}a$side ${on}B vph]
-            lappend switch_p [ota_mos pmos refresh r${bank}a$side ${off}B v1$side]
+            lappend switch_n [ota_mos nmos shift r${bank}b$side $on vnl]
+            lappend switch_n [ota_mos nmos shift r${bank}b$side $off ng$side]
+            lappend switch_p [ota_mos pmos shift r${bank}a$side ${on}B vph]
+            lappend switch_p [ota_mos pmos shift r${bank}a$side ${off}B v1$side]
         }
         set out [string toupper OUT$side]
         foreach {bank hold share} {1 P1 P2 2 P2 P1} {
