@@ -108,12 +108,31 @@ been passed into the new subcircuit. They are now.
 Pole radius at ff_hot
 ---------------------
 
-The ``ring`` bench gave r = 0.9925 per update at ff_hot (0.9962 at tt, 0.9984 at ss_cold) on the first
-OTA. The loss splits into a holding-phase part, where the output drifts while the summing node stays
-put (0.47 % at ff_hot, 0.24 % at tt, 0.03 % at ss_cold), and an integrating-phase part (0.29 % at
-ff_hot), of which finite gain explains 0.23 %. The holding-phase loss depends on process, barely on
-temperature, and falls by only 0.07 % with the CF reset switches removed, so it is neither reset
-leakage nor settling. Its cause is not found yet, and the two radius rows stay pending at ff_hot.
+The ``ring`` bench gave r = 0.9921 per update at ff_hot (0.9958 at tt, 0.9982 at ss_cold). The loss
+split into a holding-phase part, where the output drifted while the summing node stayed put (0.47 % at
+ff_hot), and an integrating-phase part (0.29 % at ff_hot), of which finite gain explained 0.23 %.
+
+The holding-phase loss came from the comparator. Its strobe followed the early phase, so it rose within
+0.1 ns of the DAC opening the top-plate switches between CI, 2CF and the summing node. The StrongARM's
+kickback moved the outputs by about 29 mV, which reached the summing node through CF while those
+switches were still on, and the charge that moved onto CI and 2CF was trapped when they opened. A ring
+run with probes on the summing nodes showed all of the lost charge leaving through those switches in the
+first 8 ns of the phase, and a single path with an ideal strobe lost 1.5 % with the strobe before the
+switches opened and nothing with it 3.5 ns later. The strobes now follow the late phases (STA after
+P2, STB after P1). They still fire in the gap before the next phase, 4.1 ns after P2E at ss_cold.
+
+The remaining loss was finite gain, and the gain that the clocked resonator saw (65.5 dB at ff_hot)
+was lower than the ``ota`` bench's 71 dB. The OTA's NMOS output gate floats on its level-shift
+capacitor, and that transistor's gate-drain capacitance fed the output swing back onto the gate, which
+kept only 13 % of the first stage's signal. The level-shift capacitors went from 0.2 to 0.6 pF, with
+the refresh capacitors from 40 to 120 fF and their switches from 0.5 to 1.5 um, so that the shift still
+settles at the same rate. The gate now keeps 56 % of the signal and the effective gain is about 68.5 dB.
+
+After both changes the ``ring`` bench gives r = 0.99856 at tt, 0.99880 at ss_cold and 0.99753 at
+ff_hot for each path, within the 0.3 % of the plan's worst-corner budget. The OTA rows stay met, with the
+differential margin at ff_hot 1.1 degrees lower (62.5 degrees). Note that the ``ota`` bench's DC path
+holds the level-shift node, so its gain reads about 2.5 dB above what the clocked resonator sees; the
+``ring`` bench is the one that shows the gain's effect on the loop.
 
 Run times
 ---------

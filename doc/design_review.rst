@@ -172,5 +172,8 @@ and the run that covers each:
    * - 20
      - The free-ringing radius missed 0.995 at ff_hot and left 0.13 % of margin at tt.
      - serious
-     - See the design notes, section on the pole radius.
-     - ``ring`` bench at every corner; listed in ``signoff/pending`` while it misses.
+     - The comparator strobes follow the late phases, so their kickback no longer reaches the
+       summing node through open top-plate switches, and the OTA's level shift is three times larger.
+       See the design notes, section on the pole radius.
+     - ``ring`` bench at every corner (0.99856, 0.99880 and 0.99753 at tt, ss_cold and ff_hot);
+       ``core`` bench of ``signoff/resonator.toml`` on the drawn core.
