@@ -1,7 +1,7 @@
 # Crossing runs into the design notes
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {numbers wrdata blocks switches crossings} {
+foreach name {numbers wrdata tables switches crossings} {
     source [file join $root tcl $name.tcl]
 }
 set config [file join $root crossings crossings.toml]
@@ -60,7 +60,7 @@ dict for {corner settings} $corners {
 # Write the table into the notes
 set rows {}
 foreach path [list [file join $root signoff mesring.limits.toml] [file join $root signoff mesring.toml]] {
-    lappend rows {*}[blocks::read $path spec]
+    lappend rows {*}[tables::read $path spec]
 }
 set table [crossings::table [dict keys $corners] $figures $values [crossings::limits $rows]]
 set handle [open $notes r]

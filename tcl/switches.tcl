@@ -40,7 +40,7 @@ proc ::switches::figures {columns} {
 # Corners of a configuration, by name
 proc ::switches::corners {path} {
     set corners [dict create]
-    foreach corner [::blocks::read $path corner] {
+    foreach corner [::tables::read $path corner] {
         dict set corners [dict get $corner name] $corner
     }
     return $corners
@@ -92,7 +92,7 @@ proc ::switches::run {root corner} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set here [file dirname [file normalize [info script]]]
     set root [file dirname $here]
-    foreach name {numbers wrdata blocks} {
+    foreach name {numbers wrdata tables} {
         source [file join $here $name.tcl]
     }
     set names [expr {[llength $argv] ? $argv : {ss_cold ff_hot}}]

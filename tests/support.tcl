@@ -1,7 +1,7 @@
 # Test support
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-foreach name {numbers wrdata demod stream ring match loop settle testmode supply blocks} {
+foreach name {numbers wrdata demod stream ring match loop settle testmode supply tables} {
     source [file join $::root tcl $name.tcl]
 }
 

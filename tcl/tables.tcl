@@ -1,10 +1,10 @@
 # Tables of a TOML file
 
-namespace eval ::blocks {}
+namespace eval ::tables {}
 
 # Plain keys of every [[header]] table, in order, as dicts
 # Inline tables and arrays are left out, because no caller needs them.
-proc ::blocks::read {path header} {
+proc ::tables::read {path header} {
     set handle [open $path r]
     set lines [split [::read $handle] \n]
     close $handle
@@ -27,7 +27,7 @@ proc ::blocks::read {path header} {
         } elseif {[regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line all key value]} {
             dict set block $key $value
         } else {
-            error "blocks: line $number of [file tail $path] is not a key and value"
+            error "tables: line $number of [file tail $path] is not a key and value"
         }
     }
     return $found

@@ -23,23 +23,23 @@ name = "fast"
 vdd = 1.32
 }
 
-test blocks-corners {every table of the header, in order, with its plain keys} -body {
+test tables-corners {every table of the header, in order, with its plain keys} -body {
     set path [makeFile $text limits.toml]
-    blocks::read $path corner
+    tables::read $path corner
 } -result {{name slow vdd 1.08} {name fast vdd 1.32}}
 
-test blocks-spec {a row keeps its limit and drops its array} -body {
+test tables-spec {a row keeps its limit and drops its array} -body {
     set path [makeFile $text limits.toml]
-    blocks::read $path spec
+    tables::read $path spec
 } -result {{name gain figure ota.dc_gain_db min 60}}
 
-test blocks-missing {a file that is not there fails} -body {
-    blocks::read [file join [temporaryDirectory] none.toml] corner
+test tables-missing {a file that is not there fails} -body {
+    tables::read [file join [temporaryDirectory] none.toml] corner
 } -returnCodes error -match glob -result {couldn't open*}
 
-test blocks-garbled {a line inside a table that is no key and value fails} -body {
+test tables-garbled {a line inside a table that is no key and value fails} -body {
     set path [makeFile "\[\[corner\]\]\nname = \"slow\"\nvdd 1.08\n" garbled.toml]
-    blocks::read $path corner
-} -returnCodes error -result {blocks: line 3 of garbled.toml is not a key and value}
+    tables::read $path corner
+} -returnCodes error -result {tables: line 3 of garbled.toml is not a key and value}
 
 cleanupTests
