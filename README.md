@@ -69,8 +69,10 @@ Runs outside CI:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, with `modulator` (the analog loop) and `mesring` (the top cell) |
 | `rtl/` | the test-mode sequencer in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the modulator and its stimulus bench, run by Icarus |
+| `flow/` | the stock OpenROAD flow's settings and constraints for the sequencer, and its timing script |
 | `scripts/` | synthesis of the sequencer with Yosys, and its conversion to a SPICE netlist of kit cells |
-| `bench/` | the ngspice testbenches and the modulator bench's Tcl driver |
-| `tcl/` | the I/Q demodulator and every measurement, with tcltest tests in `tests/` |
+| `bench/` | the ngspice testbenches, the Tcl drivers of the command benches and the sequencer's Icarus testbench |
+| `tcl/` | the I/Q demodulator, the SNDR measurement and every other measurement, with tcltest tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review |
