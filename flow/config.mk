@@ -13,9 +13,9 @@ export DIE_AREA = 0 0 150 150
 export CORE_AREA = 30 30 120 120
 export PLACE_DENSITY = 0.5
 
-# Repair timing at the slow and fast corners
+# Repair timing at the slow and fast corners, with hold margin left for the 5% derate
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # Keep the clock tree within the library's fanout limit of 8

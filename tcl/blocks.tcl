@@ -28,6 +28,14 @@ proc ::blocks::deck {text root header netlist stdcells {substitutions {}}} {
     return [join [list $title ".include $header" ".include $netlist" ".include $stdcells" $body] \n]
 }
 
+# Read a whole file
+proc ::blocks::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Run one deck in its own folder; fail when ngspice fails, reports an error or stops early
 proc ::blocks::simulate {folder name text} {
     file mkdir $folder
@@ -90,18 +98,12 @@ proc ::blocks::sampledNoise {tempC} {
 # Simulate the blocks at the corner and return the model's parameters
 # updates sets the ring bench's free-ringing updates, or keeps the deck's own when empty.
 proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}}} {
-    set read {path {
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        return $text
-    }}
 
     # OTA gain and thermal noise
     # The deck refers its noise to the OTA's input; the model takes it at the output, which is the
     # input of the loop equation since g is 1.
     puts "blocks: ota bench"
-    set text [apply $read [file join $root bench ota.sp]]
+    set text [slurp [file join $root bench ota.sp]]
     set text [deck $text $root $header $netlist $stdcells {
         "rusage time\n.endc"
         "let noise_out_uv = {$total_plot}.onoise_total*1e6\necho \"noise_out_uv_estimate = $&noise_out_uv\"\nrusage time\n.endc"
@@ -111,7 +113,7 @@ proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}
 
     # Comparator offset and delay
     puts "blocks: comparator bench"
-    set text [deck [apply $read [file join $root bench comparator.sp]] $root $header $netlist $stdcells]
+    set text [deck [slurp [file join $root bench comparator.sp]] $root $header $netlist $stdcells]
     set comparator [figures [simulate [file join $folder comparator] comparator $text] {offset_mv delay_ns}]
 
     # Free-ringing radius of each path
@@ -120,7 +122,7 @@ proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}
     if {$updates ne ""} {
         set substitutions [list "nring=32" "nring=$updates"]
     }
-    set text [deck [apply $read [file join $root bench ring.sp]] $root $header $netlist $stdcells \
+    set text [deck [slurp [file join $root bench ring.sp]] $root $header $netlist $stdcells \
                   $substitutions]
     simulate [file join $folder ring] ring $text
     set data [wrdata::read [file join $folder ring ring.txt]]
