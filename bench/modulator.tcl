@@ -1,12 +1,12 @@
 # Modulator bench
 
 set root [pwd]
-foreach name {numbers wrdata demod stream supply meter} {
+foreach name {numbers wrdata demod stream supply meter ring blocks model} {
     source [file join $root tcl $name.tcl]
 }
 
 # Read the corner
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM SIGNOFF_VFS} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM SIGNOFF_VFS SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "modulator: $name is not set; run this bench through signoff"
         exit 2
@@ -29,9 +29,14 @@ if {[info exists env(MESRING_PERIODS)]} {
 set tstop [expr {$tstart + $periods * $tck}]
 set amplitude [expr {$vfs / 2.0}]
 
-# Run one deck, and stop the bench if ngspice fails or reports an error
-proc simulate {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+# Start ngspice on a deck in the background
+proc start {deck log} {
+    return [open |[list ngspice -b $deck >& $log] w]
+}
+
+# Wait for a run, and stop the bench if ngspice failed or reported an error
+proc finish {run deck log} {
+    if {[catch {close $run} message]} {
         puts stderr "modulator: ngspice failed on [file tail $deck]: $message"
         exit 1
     }
@@ -42,6 +47,11 @@ proc simulate {deck log} {
         puts stderr "modulator: ngspice reported on [file tail $deck]: $line"
         exit 1
     }
+}
+
+# Run one deck to its end
+proc simulate {deck log} {
+    finish [start $deck $log] $deck $log
 }
 
 # Input at instant t, differential volts
@@ -141,7 +151,20 @@ close $handle
 # Run ngspice
 puts "modulator: running ngspice in $folder"
 set started [clock milliseconds]
-simulate $deck [file join $folder modulator.log]
+set loopLog [file join $folder modulator.log]
+set loopRun [start $deck $loopLog]
+
+# Measure the blocks for the model while the loop runs
+# The ring deck runs 12 free-ringing updates, as in the model bench.
+puts "modulator: block benches for the model"
+if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
+                $env(SIGNOFF_NETLIST) $stdcells $env(SIGNOFF_TEMP) 12} blockValues]} {
+    puts stderr "modulator: $blockValues"
+    catch {close $loopRun}
+    exit 1
+}
+
+finish $loopRun $deck $loopLog
 set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 puts "modulator: ngspice took $elapsed s"
 
@@ -169,6 +192,15 @@ if {[llength $bits] < $first + $window} {
 set result [demod::bitstream [lrange $bits $first [expr {$first + $window - 1}]]]
 set expected [demod::iq [reference $instants $first $tonePhase]]
 set compared [demod::compare $result $expected]
+
+# Run the model on the same sampling instants and input, with this corner's blocks and no mismatch
+set values [dict merge $blockValues [dict create vfs $vfs mismatch_pct 0 seed 1]]
+set inputs [lmap t $instants {tone $t $tonePhase}]
+if {[catch {model::agreement [file join $folder model] $root $values [dict get $stream kinds] \
+                $inputs $bits $first} agreement]} {
+    puts stderr "modulator: $agreement"
+    exit 1
+}
 
 # Mean power of the loop over the window
 set startTime [lindex $instants $first]
@@ -246,6 +278,7 @@ puts [format "reference_magnitude = %.6g" [dict get $expected magnitude]]
 puts [format "demod_error_db = %.4f" [dict get $compared error_db]]
 puts [format "demod_component_error_db = %.4f" [dict get $compared component_db]]
 puts [format "demod_phase_error_deg = %.3f" [dict get $compared phase_deg]]
+puts [format "model_gap_db = %.4f" [dict get $agreement gap_db]]
 puts [format "loop_power_uw = %.2f" $loopPower]
 puts [format "sequencer_power_uw = %.3f" $sequencerPower]
 puts [format "power_uw = %.2f" $power]
