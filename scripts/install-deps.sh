@@ -14,7 +14,7 @@ if [ -n "$missing" ]; then
 fi
 
 # Check the tools that the machine image provides
-for tool in ngspice yosys iverilog signoff tclsh; do
+for tool in ngspice yosys iverilog vvp magic netgen klayout openroad signoff tclsh; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 echo "tools: $(ngspice --version | grep -o 'ngspice-[0-9]*' | head -1), $(yosys -V)"
