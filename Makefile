@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings clock-gaps layout layout-png
+.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings clock-gaps layout layout-png plots
 
 all: build
 
@@ -61,6 +61,11 @@ build/layout/resonator.gds: layout/resonator.tcl
 # Redraw the datasheet's picture of the core
 layout-png: build/layout/resonator.gds
 	python3 doc/layout_png.py build/layout/resonator.gds doc/resonator_layout.png resonator 1200
+
+# Redraw the datasheet's plots from the model and the recorded runs
+# They come from the last sign-off in build/signoff, or from the runs given as name=folder in PLOTS.
+plots:
+	tclsh scripts/plots.tcl $(PLOTS)
 
 # Sweep the resonator switches at the slow and fast corners
 switch-sweep:

@@ -2,7 +2,7 @@
 # Install the packages that mesring uses
 set -euo pipefail
 
-packages="tcl tcllib make patch rsync"
+packages="tcl tcllib make patch rsync gnuplot-nox"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -14,7 +14,7 @@ if [ -n "$missing" ]; then
 fi
 
 # Check the tools that the machine image provides
-for tool in ngspice yosys iverilog signoff tclsh; do
+for tool in ngspice yosys iverilog signoff tclsh gnuplot; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 echo "tools: $(ngspice --version | grep -o 'ngspice-[0-9]*' | head -1), $(yosys -V)"
