@@ -1,0 +1,637 @@
+mesring datasheet
+=================
+
+mesring is the IF digitizer of a low-power radio chip. It is a second-order bandpass delta-sigma
+modulator centred at fs/4, which converts a 1 MHz IF over 1 MHz +/- 7.8 kHz at 4 MS/s (OSR 128). It is
+built in IHP SG13G2 with sg13_lv devices. Two fs/2 switched-capacitor resonators work on alternate clock
+phases, so that together they form one fs/4 resonator, and each path has its own StrongARM comparator
+and 1-bit reference-switching DAC. A test-mode sequencer lets a production tester check the resonator
+with the loop open.
+
+::
+
+ INP/INN --> [ resonator: path A (holds phi1, integrates phi2) ] --> comparator A --> DOUTA
+             [            path B (holds phi2, integrates phi1) ] --> comparator B --> DOUTB
+                   ^ ota A, ota B, cmim array        ^ dac A, dac B (1-bit reference switching)
+ CK1/CK2 --> clockgen (phases, early phases, strobes)
+ TEST    --> sequencer (OPEN, KICK, CLR; TDOA, TDOB, TVALID)
+ IBIAS   --> bias (OTA currents)
+
+The two decision streams, interleaved with path A first, form the 4 MS/s bitstream y[n]. With
+x = INP - INN and vfs = VREFP - VREFN, the stream is y[n] = -x[n-1]/vfs + e[n] + e[n-2], so the signal
+transfer is -z^-1 and the noise transfer 1 + z^-2. A decision of +1 (pin high) means that the path's
+differential output was positive.
+
+The resonator core is drawn (both OTAs, every switch and one common-centroid array of 32 cmim units of
+0.5 pF). The comparators, the DAC logic, the bias and the clock generator stay schematic.
+
+.. figure:: resonator_layout.png
+   :width: 640
+
+   The drawn resonator core, OTA A and OTA B on either side of the shared capacitor array.
+
+Pins
+----
+
+Digital pins swing from VSS to VDD. Analog levels are given at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 40 42
+
+   * - Pin
+     - Direction
+     - Function
+     - Level and timing
+   * - VDD
+     - supply
+     - Supply of every block, the bias branch included
+     - 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - Ground
+     - 0 V
+   * - INP, INN
+     - analog in
+     - Differential input, sampled by each path's 1 pF input capacitors at the end of its holding
+       phase (path A at the end of phi1, path B at the end of phi2)
+     - Common mode at VCM. Full scale (0 dBFS) is vfs = 0.4 V peak differential, so -6 dBFS is
+       0.2 V peak. The benches drive each side through 200 Ohm.
+   * - VREFP, VREFN
+     - analog in
+     - DAC references, switched onto the input capacitors in each integrating phase
+     - VCM + vfs/2 and VCM - vfs/2 (0.8 V and 0.4 V). The benches drive them through 10 Ohm with
+       100 pF to ground.
+   * - VCM
+     - analog in
+     - Common mode of the input, the capacitor top plates and the OTA outputs
+     - VDD/2. The benches drive it through 10 Ohm with 100 pF to ground.
+   * - IBIAS
+     - analog in
+     - Bias reference of both OTAs
+     - 10 uA drawn out of the pin
+   * - CK1, CK2
+     - in
+     - Two-phase clock, from which the clock generator makes phi1 (CK1 high) and phi2 (CK2 high)
+     - 2 MHz (500 ns period). Each clock falls 0 to 10 ns before the other rises (5 ns nominal). Edges
+       of 1 ns through 50 Ohm are used in the benches.
+   * - RST_N
+     - in
+     - Asynchronous reset of the sequencer, active low. It returns mesring to normal operation.
+     - Low for reset
+   * - TEST
+     - in
+     - Starts the test-mode sequence when it rises and closes the loop again when it falls
+     - Synchronized inside, so it can change at any time. The benches change it just after CK2 falls.
+   * - DOUTA
+     - out
+     - Decision of path A (sg13g2_buf_2)
+     - Changes a few ns after CK2 falls. Capture it on the falling edge of CK1.
+   * - DOUTB
+     - out
+     - Decision of path B (sg13g2_buf_2)
+     - Changes a few ns after CK1 falls. Capture it on the rising edge of CK1.
+   * - TDOA, TDOB
+     - out
+     - Test-mode decisions of path A and path B
+     - Low in normal operation. They change after CK1 rises and hold for the period. Read them
+       as CK1 falls.
+   * - TVALID
+     - out
+     - High while TDOA and TDOB carry the test-mode stream
+     - Low in normal operation. It changes after CK1 rises.
+
+Operating conditions
+--------------------
+
+Every figure in this datasheet is given at the three corners below. The specification's range is 1.08
+to 1.32 V and -20 to 85 C. The input tone of the main measurements is at 1.00390625 MHz
+(fs/4 + fs/1024), -6 dBFS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+     - VCM
+     - vfs
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+     - 0.60 V
+     - 0.4 V
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+     - 0.54 V
+     - 0.4 V
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+     - 0.66 V
+     - 0.4 V
+
+The clocks, references and bias are those of the pin table. The clock generator turns CK1 and CK2 into
+non-overlapping phases with a gap of 3 to 12 ns, early-falling phases for the top-plate switches, and
+the comparator strobes in the gaps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Path A
+     - Path B
+   * - phi1 (CK1 high)
+     - holds, sampling INP and INN on CI and its outputs on 2CF
+     - integrates, with the DAC set by its last decision
+   * - gap after phi1 falls
+     -
+     - comparator B decides
+   * - phi2 (CK2 high)
+     - integrates, with the DAC set by its last decision
+     - holds
+   * - gap after phi2 falls
+     - comparator A decides
+     -
+
+Performance
+-----------
+
+Each figure below was made by the named bench of the sign-off configuration with ``signoff sim`` at
+the corner of its column. The source says whether the figure comes from the model, the schematic
+(transistors with estimated wire loads) or the extracted layout. A figure marked pending waits for a
+run on the current circuit, and the value after it is the best one recorded so far, made on the
+circuit before the last OTA and comparator-strobe changes.
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Source
+   * - Demodulated magnitude error, -6 dBFS at 1.00390625 MHz, 512 samples after 32 (demod_error_typical, demod_error)
+     - 0.2 dB at tt, 0.5 dB at every corner
+     - pending (0.021 dB)
+     - pending (0.022 dB)
+     - pending (0.060 dB)
+     - modulator
+     - schematic
+   * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
+     - at least 48 dB
+     - pending (59.1 dB)
+     - pending (54.4 dB)
+     - pending (54.3 dB)
+     - model
+     - model, parameters from the schematic
+   * - SNDR, stretch (sndr_stretch)
+     - at least 52 dB
+     - pending (59.1 dB)
+     - pending (54.4 dB)
+     - pending (54.3 dB)
+     - model
+     - model, parameters from the schematic
+   * - Model against transistors, demodulated magnitude (model_agreement)
+     - 0.3 dB
+     - pending
+     - pending
+     - pending
+     - modulator
+     - model and schematic
+   * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
+     - 0.995 to 1.005
+     - 0.99856 / 0.99856
+     - 0.99880 / 0.99880
+     - 0.99753 / 0.99753
+     - ring
+     - schematic
+   * - Ringing centre, distance from fs/4 (ring_centre)
+     - 1 %
+     - 0.00005 %
+     - 0.00003 %
+     - 0.00007 %
+     - ring
+     - schematic
+   * - Pole radius error abs(r - 1) of the drawn core, worse path (core_pole_radius)
+     - 0.5 %
+     - 0.399 %
+     - 0.398 %
+     - 0.588 %, not met
+     - core
+     - extracted
+   * - OTA DC gain under the resonator load (ota_gain)
+     - at least 60 dB
+     - 78.63 dB
+     - 81.42 dB
+     - 71.06 dB
+     - ota
+     - schematic
+   * - OTA differential phase margin, worst of the holding, integrating and clear states (ota_phase_margin)
+     - at least 60 deg
+     - 66.86 deg
+     - 71.68 deg
+     - 62.47 deg
+     - ota
+     - schematic
+   * - OTA common-mode phase margin (ota_cm_phase_margin)
+     - at least 60 deg
+     - 92.67 deg
+     - 93.39 deg
+     - 91.54 deg
+     - ota
+     - schematic
+   * - Start-up, both output common modes within 20 mV of VCM (start_up)
+     - 8 us
+     - pending (0.5 us)
+     - pending (1.25 us)
+     - pending (1.25 us)
+     - startup
+     - schematic
+   * - Test-mode decisions following + + - - (test_mode)
+     - 64 of 64
+     - 64
+     - 64
+     - 64
+     - testmode
+     - schematic
+   * - Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples (path_mismatch)
+     - +/-0.5 %
+     - pending (-0.16 to +0.16 %, 28 of 30 samples)
+     -
+     -
+     - match
+     - schematic
+   * - Supply power, clock generator and sequencer included (power)
+     - 220 uW at tt
+     - pending (151.1 uW)
+     - pending (116.4 uW)
+     - pending (192.3 uW)
+     - modulator
+     - schematic
+   * - Supply power, stretch (power_stretch)
+     - 120 uW at tt
+     - pending (151.1 uW, not met)
+     -
+     -
+     - modulator
+     - schematic
+   * - Failed checks of the sequencer bench, reset test included (sequencer_bench)
+     - 0
+     - 0
+     -
+     -
+     - logic
+     - RTL in Icarus, around the model
+   * - Routing violations of the sequencer (sequencer_routing)
+     - 0
+     - 0
+     -
+     -
+     - flow
+     - stock OpenROAD flow
+   * - Worst setup slack, slow and fast corners, 5 % derate (sequencer_setup)
+     - at least 0 ns
+     - 198.46 ns
+     -
+     -
+     - flow
+     - stock OpenROAD flow
+   * - Worst hold slack, slow and fast corners, 5 % derate (sequencer_hold)
+     - at least 0 ns
+     - 0.186 ns
+     -
+     -
+     - flow
+     - stock OpenROAD flow
+
+The specification asks for the demodulated magnitude, the pole radius, the OTA rows and the mismatch on
+the extracted resonator. The modulator, ring, ota and match benches still simulate the schematic of the
+core, so those rows are held on the schematic, and the drawn core is judged alone by the core bench.
+The sequencer's rows are taken at one corner because the flow times its own slow and fast corners and
+RTL simulation has none.
+
+Rows of the design:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Source
+   * - Demodulated I and Q, worse component error (demod_components)
+     - 0.5 dB
+     - pending (0.139 dB)
+     - pending (0.277 dB)
+     - pending (0.136 dB)
+     - modulator
+     - schematic
+   * - Largest state, loop closed from a cleared state with the input at VCM (loop_idle_state)
+     - 0.6 V
+     - 0.40 V
+     -
+     -
+     - loop
+     - schematic
+   * - Path A / path B decisions demodulated by a 0.2 V square wave at fs/4 (loop_polarity_a, loop_polarity_b)
+     - -1 to -0.2
+     - -0.6 / -0.4
+     -
+     -
+     - loop
+     - schematic
+   * - Comparator delay, 1 mV beyond the offset (comparator_delay, comparator_delay_typical)
+     - 10 ns, 5 ns at tt
+     - 0.427 ns
+     - 0.895 ns
+     - 0.263 ns
+     - comparator
+     - schematic
+   * - Comparator offset sigma, 30 samples (comparator_offset_sigma)
+     - 5 mV
+     - 4.29 mV
+     -
+     -
+     - comparator
+     - schematic
+   * - Shortest gap between phi1 and phi2, CK gaps of 0 to 10 ns (clock_nonoverlap)
+     - at least 3 ns
+     - 5.36 ns
+     - 7.56 ns
+     - 4.23 ns
+     - clockgen
+     - schematic
+   * - Longest gap between phi1 and phi2 (clock_nonoverlap_max)
+     - 12 ns
+     - 7.17 ns
+     - 7.60 ns
+     - 7.75 ns
+     - clockgen
+     - schematic
+   * - Lead of each early phase over its late phase (clock_early_lead)
+     - at least 1 ns
+     - 2.83 ns
+     - 3.77 ns
+     - 2.27 ns
+     - clockgen
+     - schematic
+   * - Skew between the two sampling instants (clock_skew)
+     - 50 ps
+     - 1 ps
+     - 0 ps
+     - 2 ps
+     - clockgen
+     - schematic
+
+The drawn core measures 476,740 um2 (about 936 x 516 um) and is clean in DRC and LVS. The sequencer
+synthesizes to 12 flip-flops in 55 kit cells.
+
+The ring and ota figures come from ``signoff sim`` runs of the current circuit. The ff_hot row of the
+drawn core misses its limit: the core's wiring adds 0.3 to 0.4 % of radius loss to the schematic's.
+The test-mode and start-up figures were made before the last OTA change, and the start-up run is
+being repeated.
+
+Power
+-----
+
+The modulator bench meters each block's supply over the 512-sample window at -6 dBFS. The per-block
+figures are pending a run on the current circuit. The OTA currents below come from the ota bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget at tt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA A and OTA B, each
+     - 60 uA
+     - 51.4 uA
+     - 43.5 uA
+     - 58.5 uA
+   * - resonator (both OTAs and the switches)
+     -
+     - pending
+     - pending
+     - pending
+   * - comparators
+     -
+     - pending
+     - pending
+     - pending
+   * - DAC logic
+     -
+     - pending
+     - pending
+     - pending
+   * - clock generator
+     -
+     - pending
+     - pending
+     - pending
+   * - bias
+     -
+     - pending
+     - pending
+     - pending
+   * - sequencer, idle
+     -
+     - pending
+     - pending
+     - pending
+   * - output buffers
+     -
+     - pending
+     - pending
+     - pending
+   * - bias, comparators, clock generator, DAC logic and idle sequencer together
+     - 25 uA
+     - pending
+     - pending
+     - pending
+   * - total supply power
+     - 220 uW (stretch 120 uW)
+     - pending (151.1 uW)
+     - pending (116.4 uW)
+     - pending (192.3 uW)
+
+Test mode
+---------
+
+When TEST rises, the sequencer opens the loop, clears both paths, kicks them once with the DAC forced
+to +1, and streams 64 free-ringing decisions. With the state cleared and the pole radius near 1, the
+interleaved stream reads + + - - repeated. The sequencer runs on phi1 and is clock-gated while TEST is
+low, apart from its TEST synchronizer.
+
+Periods are counted at CK1 rising edges, from the first one after TEST rises. The table gives the
+sequence as the logic bench reads it, with TEST raised just after CK2 falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - Controls and outputs
+   * - 0 to 1
+     - TEST passes the two-stage synchronizer, and the loop opens (OPEN high).
+   * - 2 to 3
+     - CLR is high. Each path's CF is shorted and the CI and 2CF top-plate switches to the summing
+       node are open.
+   * - 4
+     - KICK is high for one update of each path, with the DAC forced to +1.
+   * - 5
+     - The paths ring freely.
+   * - 6 to 37
+     - TVALID is high for 32 periods, and TDOA and TDOB carry one decision each a period, 64 in all.
+       In the k-th valid period (k from 0) both are high for even k and low for odd k.
+   * - 38 on
+     - TVALID is low, and the loop stays open until TEST falls.
+
+The whole sequence takes 38 periods (19 us). TVALID, TDOA and TDOB change after CK1 rises, so read
+them as CK1 falls. When TEST falls, the loop closes within three periods and
+recovers within a few updates. RST_N low returns the sequencer to normal operation at any point, with
+every test output low.
+
+Demodulator
+-----------
+
+The main figures are judged by a digital I/Q demodulator, which you can reproduce in your own test
+program. It takes 512 decisions y[j] (+1 or -1), starting with a path A decision after 32 decisions of
+run-in, and the triangular weight of two cascaded 256-sample sums, w[j] = 256 - abs(j - 256) for j from
+0 to 511. Then
+
+    I = sum over even j of w[j] c[j] y[j] / sum over even j of w[j], with c[j] = +1, -1 for j mod 4 = 0, 2
+
+    Q = sum over odd j of w[j] s[j] y[j] / sum over odd j of w[j], with s[j] = +1, -1 for j mod 4 = 1, 3
+
+The magnitude is sqrt(I^2 + Q^2) and the phase atan2(-Q, I), so that a tone at fs/4 returns its
+amplitude as a share of vfs. The reference is the same demodulator applied to -x[n-1]/vfs, the
+differential input sampled at the modulator's sampling instants and aligned by the signal transfer
+-z^-1. The magnitude error is 20 log10 of the ratio of the two magnitudes. At 1.00390625 MHz the tone
+turns by half a cycle against fs/4 over the window, so both magnitudes read 1.82 dB below the input
+level (for example -7.82 dBFS for a -6 dBFS tone).
+
+SNDR is measured on 65536 decisions with a four-term Blackman-Harris window. The strongest bin in
+1 MHz +/- 7.8 kHz and the four bins either side of it are the signal, and the rest of the band is noise
+and distortion.
+
+Model
+-----
+
+A real-number SystemVerilog model (model/mesring_model.sv, run by Icarus) serves the chip's
+simulations. Each path follows v[k] = -r v[k-1] - g x[k] + g vfs y[k-1], with the OTA's finite gain,
+the path's pole radius, the path gain mismatch, the comparator's offset and delay and a seeded thermal
+noise source. The model bench takes every parameter from block benches at the same corner, except the
+path mismatch, which is set at the specification's 3-sigma limit of 0.5 % as a stated worst case. The
+thermal noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the
+sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The parameters below are pending a run on the current circuit. The values given are those of the last
+model runs, made before the comparator strobe moved to the late phases and the OTA's level-shift
+capacitors grew, which is why their pole radius is lower than the ring bench's figures above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - vfs
+     - 0.4 V
+     - 0.4 V
+     - 0.4 V
+     - corner
+   * - OTA DC gain (gain_db)
+     - pending (78.62 dB)
+     - pending (81.42 dB)
+     - pending (71.10 dB)
+     - ota bench
+   * - Pole radius, path A / path B (radius_a, radius_b)
+     - pending (0.99581 / 0.99581)
+     - pending (0.99819 / 0.99820)
+     - pending (0.99222 / 0.99220)
+     - ring bench, 12 updates
+   * - Path gain mismatch (mismatch_pct)
+     - 0.5 %
+     - 0.5 %
+     - 0.5 %
+     - specification's limit
+   * - Comparator offset (offset_mv)
+     - pending (0.249 mV)
+     - pending (-0.0005 mV)
+     - pending (0.250 mV)
+     - comparator bench
+   * - Comparator delay (delay_ns)
+     - pending (0.427 ns)
+     - pending (0.895 ns)
+     - pending (0.263 ns)
+     - comparator bench
+   * - Thermal noise at the output, estimate (noise_uv)
+     - pending (526 uV)
+     - pending (469 uV)
+     - pending (596 uV)
+     - ota bench .noise and kT/C
+   * - of which the OTA and switches, estimate
+     - pending (502 uV)
+     - pending (446 uV)
+     - pending (571 uV)
+     - ota bench .noise
+   * - of which sampled kT/C, estimate
+     - pending (158 uV)
+     - pending (145 uV)
+     - pending (172 uV)
+     - kT/C
+   * - Noise seed
+     - 1
+     - 1
+     - 1
+     - fixed
+
+Plots
+-----
+
+``make plots`` redraws the plots below with ``scripts/plots.tcl``, from the runs of the last sign-off
+in ``build/signoff`` or from run folders that you give it. The model plots use the typical parameters
+of the table above.
+
+.. figure:: model_spectrum.png
+
+   Model output spectrum at tt, -6 dBFS at 1.00390625 MHz, 65536 decisions. The shaded band is
+   1 MHz +/- 7.8 kHz.
+
+.. figure:: model_level.png
+
+   Model at tt, demodulated magnitude against input level, with the same demodulator on the sampled
+   input and the error between them. The model does not limit the state's swing, so its figures
+   above -6 dBFS are not backed by the transistor benches.
+
+.. figure:: ring_decay.png
+
+   Free ringing of each path at the three corners (ring bench, schematic), loop open, after one kick.
+   The dashed line is the decay at the specification's lowest radius, 0.995.
+
+.. figure:: ota_loop.png
+
+   OTA differential loop gain and phase at tt (ota bench, schematic) in the holding, integrating and
+   clear states of its path.
