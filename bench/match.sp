@@ -5,7 +5,7 @@ mesring path-to-path gain match
 * Timing
 * Each path is cleared, kicked once with the input at +xin, cleared for a period and kicked once at -xin.
 * Three cleared periods settle the OTA common modes to within a few mV, which moves no gain by 1e-4.
-.param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tctl=20n
+.param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tctl=10n
 .param kick1=3 kick2={kick1+2}
 .param xin=0.15
 
@@ -39,6 +39,8 @@ Vinn inn_src 0 PWL(0 {vcm-xin/2} {tflip} {vcm-xin/2} {tflip+tedge} {vcm+xin/2})
 Rinn inn_src INN 200
 
 * Controls, changed just after phi1 rises as the sequencer does
+* They change 10 ns after CK1 rises, among the clock's dense points. At 20 ns one mismatch sample
+* stopped with 'Timestep too small' at the control edge.
 * In a kicked period OPEN is low, so the bottom plates sample the input while the path holds, and
 * KICK forces the reference for y = +1 in the integration that follows, whatever the comparator says.
 .param on1={tstart+kick1*tck+tctl} off1={on1+tck}
