@@ -80,6 +80,16 @@ phase line, as a line across the core carries, both samples ran to the end, and 
 old lines and trtol=1 in place of the load also passed, at 50 % more CPU time. The load stays, because it
 is the circuit as drawn, and trtol keeps its default.
 
+With those loads in place another sample (22) stopped, 0.46 ns into the edge of the controls that the
+bench drives 20 ns after CK1 rises, outside the clock's dense points. The controls now change 10 ns after
+CK1 rises, among those points, as the sequencer's own controls do a few gate delays after phi1, and
+sample 22 ran to the end.
+
+The modulator bench's step limit went from 1 to 5 ns, which cut its CPU time by a fifth and moved the
+sampled states by 50 uV at most. At ss_cold it then stopped 0.59 us into the supply ramp, before any
+clock edge, while 1 and 2 ns steps passed. The supply ramp now carries a point at every hundredth of its
+length, and with those points the 5 ns run passed the ramp.
+
 OTA common-mode margin
 ----------------------
 
