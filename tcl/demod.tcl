@@ -20,13 +20,7 @@ proc ::demod::check {samples} {
     if {[llength $samples] != $length} {
         error "demod: expected $length samples, got [llength $samples]"
     }
-    set index 0
-    foreach value $samples {
-        if {![string is double -strict $value]} {
-            error "demod: sample $index is not a number: '$value'"
-        }
-        incr index
-    }
+    ::numbers::require demod $samples $length
 }
 
 # Demodulate real samples: I from 1 0 -1 0, Q from 0 1 0 -1

@@ -19,13 +19,7 @@ proc ::sndr::check {samples} {
     if {[llength $samples] != $length} {
         error "sndr: expected $length samples, got [llength $samples]"
     }
-    set index 0
-    foreach value $samples {
-        if {![string is double -strict $value]} {
-            error "sndr: sample $index is not a number: '$value'"
-        }
-        incr index
-    }
+    ::numbers::require sndr $samples $length
 }
 
 # Windowed power in every bin from 0 to half the rate

@@ -74,7 +74,7 @@ test garbled-bit {a bit that is not +1 or -1 fails} -body {
 
 test garbled-sample {a non-number fails} -body {
     demod::iq [lreplace [lrepeat 512 0.5] 7 7 x]
-} -returnCodes error -result {demod: sample 7 is not a number: 'x'}
+} -returnCodes error -result {demod: value 7 is not a number: 'x'}
 
 test sixteen-phases {an ideal modulator stays within 0.05 dB over 16 tone phases} -body {
     set worst 0.0

@@ -79,7 +79,7 @@ test garbled-sample {a sample that is not a number fails} -body {
     set samples [tones 65536 {{0.5 1e6 0.0}}]
     lset samples 1000 0.1x
     sndr::measure $samples
-} -returnCodes error -match glob -result {sndr: sample 1000 is not a number*}
+} -returnCodes error -match glob -result {sndr: value 1000 is not a number*}
 
 test garbled-bit {a decision other than +1 or -1 fails} -body {
     set bits [lrepeat 65536 1]
