@@ -240,7 +240,29 @@ counted, is over the 0.3 fF budget of the plan. The two paths' summing nodes cou
 The core bench (``signoff/resonator.toml``) gives a radius error of 0.457 % at tt, 0.429 % at ss_cold and
 0.723 % at ff_hot on the extracted core, against 0.161 % at tt and 0.305 % at ff_hot on the schematic.
 The extracted netlist with its wiring capacitors removed gives 0.170 % at tt, so the drawn wiring costs
-0.3 to 0.4 %. The ff_hot row stays pending. ``signoff/mesring.toml`` still simulates the schematic of
+0.3 to 0.4 %. The ff_hot row stays pending. Its attempts so far, each on the core bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Radius error
+   * - 1
+     - first drawing, every track to spines at the far right
+     - 0.688 % at tt
+   * - 2
+     - tracks ordered by name
+     - 0.844 % at tt
+   * - 3
+     - each path's spines beside its own side, tracks ranked by hand, reset stubs mirrored
+     - 0.457 % at tt, 0.723 % at ff_hot
+   * - 4
+     - the OTA's level shift three times larger (a schematic change, see the pole radius)
+     - 0.399 % at tt, 0.588 % at ff_hot
+
+The remaining excess is the summing-node coupling above its budget and the inner OTA nodes' 100 fF of
+track. Shorter tracks in the OTA blocks and separate exits for each reset switch's stripes are next. ``signoff/mesring.toml`` still simulates the schematic of
 the core, because a modulator run on the extracted core takes more CPU time than CI allows so far.
 
 Crossings

@@ -16,36 +16,55 @@ resonator, and each path has its own StrongARM comparator and 1-bit reference-sw
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with estimated wire loads), because the
-resonator is not drawn yet. Each was made by the named bench of `signoff/mesring.toml`, run with
-`signoff sim` at the corner given. A row that misses its limit stands in `signoff/pending`.
+Each figure comes from the named bench, run with `signoff sim` or `signoff run` at the corner given.
+"Schematic" means transistors with estimated wire loads, "extracted" the drawn core with the capacitance
+that Magic extracts, and "model" the real-number model with block parameters simulated at that corner.
+The resonator core is drawn and signed off on its own (`signoff/resonator.toml`), but the whole-circuit
+benches of `signoff/mesring.toml` still simulate its schematic. A row that misses its limit stands in
+`signoff/pending`. The datasheet, `doc/datasheet.rst`, has every row with its run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.021 dB | 0.022 dB | 0.060 dB | modulator |
-| Demodulated I and Q, worse component error | 0.5 dB | 0.139 dB | 0.277 dB | 0.136 dB | modulator |
-| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.1 uW | 116.4 uW | 192.3 uW | modulator |
-| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99581 / 0.99581 | 0.99821 / 0.99821 | 0.99210 / 0.99209 (missed) | ring |
-| Ringing centre, distance from fs/4 | 1 % | 0.00005 % | 0.00006 % | 0.00015 % | ring |
-| OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota |
-| OTA differential phase margin, worst state | 60 deg | 67.7 deg | 72.1 deg | 63.6 deg | ota |
-| OTA common-mode phase margin | 60 deg | 92.7 deg | 93.4 deg | 91.6 deg | ota |
-| Start-up, common modes within 20 mV of VCM | 8 us | 0.5 us | 1.25 us | 1.25 us | startup |
-| Path-to-path CI/CF mismatch, mean +/- 3 sigma | 0.5 % | -0.16 to +0.16 % (28 of 30 samples) | | | match |
-| Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.400 V / -0.6, -0.4 | | | loop |
-| Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode |
-| SNDR in band (model) | 48 dB | not built | | | model |
-| Model against transistors | 0.3 dB | not built | | | modulator |
+| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | @DE_TT@ | @DE_SS@ | @DE_FF@ | modulator, schematic |
+| Demodulated I and Q, worse component error | 0.5 dB | @DC_TT@ | @DC_SS@ | @DC_FF@ | modulator, schematic |
+| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | @PW_TT@ | @PW_SS@ | @PW_FF@ | modulator, schematic |
+| Model against transistors, demodulated magnitude | 0.3 dB | @MG_TT@ | @MG_SS@ | @MG_FF@ | modulator, model and schematic |
+| SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.1 dB | 53.4 dB | 55.7 dB | model |
+| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99856 | 0.99880 / 0.99880 | 0.99753 / 0.99753 | ring, schematic |
+| Pole radius error of the drawn core alone, worse path | 0.5 % | 0.399 % | 0.398 % | 0.588 % (missed) | core, extracted |
+| Ringing centre, distance from fs/4 | 1 % | 0.00005 % | 0.00003 % | 0.00007 % | ring, schematic |
+| OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
+| OTA differential phase margin, worst state | 60 deg | 66.9 deg | 71.7 deg | 62.5 deg | ota, schematic |
+| OTA common-mode phase margin | 60 deg | 92.7 deg | 93.4 deg | 91.5 deg | ota, schematic |
+| Start-up, common modes within 20 mV of VCM | 8 us | 0.5 us | 1.25 us | 1.25 us | startup, schematic |
+| Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | 0.5 % | @MM_TT@ | | | match, schematic |
+| Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.6, -0.4 | | | loop, schematic |
+| Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, schematic |
+| Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.43 ns | 0.90 ns | 0.26 ns | comparator, schematic |
+| Comparator offset sigma, 30 samples | 5 mV | 4.29 mV | | | comparator, schematic |
+| Clock non-overlap, least / most | 3 ns / 12 ns | 5.36 / 7.17 ns | 7.56 / 7.60 ns | 4.23 / 7.75 ns | clockgen, schematic |
+| Early phase lead / sampling skew | 1 ns / 50 ps | 2.83 ns / 1 ps | 3.77 ns / 0 ps | 2.27 ns / 2 ps | clockgen, schematic |
+| Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
+| Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 198.5 ns, 0.19 ns | | | flow, stock OpenROAD flow |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 55 cells | | | `make build` (Yosys) |
+| Drawn core DRC and LVS | clean | clean, 476,740 um2 | | | signoff/resonator.toml |
 
-The modulator bench simulates the analog loop with tie cells in place of the clock-gated sequencer and
-adds the sequencer's idle power from a run of its own (0.13 uW at tt). Two of the 30 mismatch samples
-stop with 'Timestep too small', so the mismatch row is not yet measured in full. The OTA figures come
-from the OTA testbench in the holding, integrating and clear states of its path.
+The start-up and test-mode figures come from the CI run before the last change to the OTA's level shift
+and the comparator strobes; every other figure is from the circuit as committed. The modulator bench
+simulates the analog loop with tie cells in place of the clock-gated sequencer and adds the sequencer's
+idle power from a run of its own. It also runs the model with the corner's block parameters on the same
+sampling instants and prints the gap between the two demodulated magnitudes. The OTA figures come from
+the OTA testbench in the holding, integrating and clear states of its path. The model's SNDR carries
+about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
+
+Supply current per block at tt, from the same modulator run:
+
+@POWER_TABLE@
 
 ## Use
 
-mesring needs the machine's EDA tools (ngspice, Yosys, Icarus Verilog) and `signoff`, the project's
+mesring needs the machine's EDA tools (ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD
+and its stock flow in `$FLOW_HOME`) and `signoff`, the project's
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`.
 
@@ -53,7 +72,8 @@ that everything that failed stands in `signoff/pending`.
     make deps check    # install, build, run the tests and the whole sign-off
 
 `make main` prints the demodulated magnitude, its error against the sampled input and the supply power
-at typical. It takes about an hour of one CPU core. `make check` runs the Tcl tests in `tests/` and then
+at typical. It takes about 70 minutes, with a second core busy for its first ten minutes while the
+model's block benches run. `make check` runs the Tcl tests in `tests/` and then
 `signoff run` on every configuration in `signoff/`, which simulates every bench at the three corners.
 
 Runs outside CI:
@@ -63,6 +83,9 @@ Runs outside CI:
 | `make switch-sweep` | on-resistance of every resonator switch type over the common mode, at ss_cold and ff_hot |
 | `make gmin` | the OTA testbench's operating point at gmin 1e-12 and 1e-10, every node within 10 mV |
 | `make layout-png` | redraws `doc/resonator_layout.png` from the resonator core's GDS |
+| `make plots` | redraws the datasheet's plots with gnuplot from the last sign-off's run folders |
+| `make crossings` | the block benches at the crossings of the specification's ranges, tabulated in the design notes |
+| `make clock-gaps` | the test-mode bench with CK2-to-CK1 gaps of 0, 5 and 10 ns at typical |
 
 `make build` also draws the resonator core (`make layout`, Magic with the kit's device generators) into
 `build/layout/`, where `signoff/resonator.toml` finds it for DRC, LVS, extraction and the core bench.
@@ -80,4 +103,5 @@ Runs outside CI:
 | `bench/` | the ngspice testbenches, the Tcl drivers of the command benches and the sequencer's Icarus testbench |
 | `tcl/` | the I/Q demodulator, the SNDR measurement and every other measurement, with tcltest tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | the datasheet with its plots, the design notes and the design review |
+| `crossings/` | the configuration of the crossing runs, which CI does not run |
