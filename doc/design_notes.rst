@@ -200,9 +200,11 @@ Mismatch samples that stop
 --------------------------
 
 Two of the 30 fixed-seed mismatch samples of the ``match`` bench (samples 2 and 6) stopped with
-'Timestep too small' at a clock edge, with the dense clock points in place. The remaining 28 samples give
-a mean of -0.001 % and a sigma of 0.054 %, so mean +/- 3 sigma is -0.16 to +0.16 %. The row stays
-pending until every sample runs.
+'Timestep too small' at a clock edge, with the dense clock points in place. The remaining 28 samples gave
+mean +/- 3 sigma of -0.16 to +0.16 %. With the phase-line loads and the control edges moved among the
+clock's points (see the section on the phase edges), all 30 samples ran: gain mismatch from -0.095 to
++0.095 %, sigma 0.052 %, mean +/- 3 sigma from -0.159 to +0.155 % (schematic, ``signoff sim`` of the
+``match`` bench at tt).
 
 Drawn resonator core
 --------------------

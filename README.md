@@ -37,7 +37,7 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 | OTA differential phase margin, worst state | 60 deg | 66.9 deg | 71.7 deg | 62.5 deg | ota, schematic |
 | OTA common-mode phase margin | 60 deg | 92.7 deg | 93.4 deg | 91.5 deg | ota, schematic |
 | Start-up, common modes within 20 mV of VCM | 8 us | 0.5 us | 1.25 us | 1.25 us | startup, schematic |
-| Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | 0.5 % | @MM_TT@ | | | match, schematic |
+| Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | 0.5 % | -0.159 to +0.155 % | | | match, schematic |
 | Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.6, -0.4 | | | loop, schematic |
 | Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, schematic |
 | Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.43 ns | 0.90 ns | 0.26 ns | comparator, schematic |
