@@ -194,16 +194,16 @@ Rows of the specification:
      - schematic
    * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
      - at least 48 dB
-     - pending (59.1 dB)
-     - pending (54.4 dB)
-     - pending (54.3 dB)
+     - 54.1 dB
+     - 53.4 dB
+     - 55.7 dB
      - model
      - model, parameters from the schematic
    * - SNDR, stretch (sndr_stretch)
      - at least 52 dB
-     - pending (59.1 dB)
-     - pending (54.4 dB)
-     - pending (54.3 dB)
+     - 54.1 dB
+     - 53.4 dB
+     - 55.7 dB
      - model
      - model, parameters from the schematic
    * - Model against transistors, demodulated magnitude (model_agreement)
@@ -271,7 +271,7 @@ Rows of the specification:
      - schematic
    * - Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples (path_mismatch)
      - +/-0.5 %
-     - pending (-0.16 to +0.16 %, 28 of 30 samples)
+     - -0.159 to +0.155 %
      -
      -
      - match
@@ -545,9 +545,8 @@ path mismatch, which is set at the specification's 3-sigma limit of 0.5 % as a s
 thermal noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the
 sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The parameters below are pending a run on the current circuit. The values given are those of the last
-model runs, made before the comparator strobe moved to the late phases and the OTA's level-shift
-capacitors grew, which is why their pole radius is lower than the ring bench's figures above.
+The parameters below come from the model bench at each corner (``signoff sim`` of the ``model`` bench,
+block benches on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -563,14 +562,14 @@ capacitors grew, which is why their pole radius is lower than the ring bench's f
      - 0.4 V
      - corner
    * - OTA DC gain (gain_db)
-     - pending (78.62 dB)
-     - pending (81.42 dB)
-     - pending (71.10 dB)
+     - 78.63 dB
+     - 81.42 dB
+     - 71.06 dB
      - ota bench
    * - Pole radius, path A / path B (radius_a, radius_b)
-     - pending (0.99581 / 0.99581)
-     - pending (0.99819 / 0.99820)
-     - pending (0.99222 / 0.99220)
+     - 0.99852 / 0.99853
+     - 0.99874 / 0.99874
+     - 0.99758 / 0.99756
      - ring bench, 12 updates
    * - Path gain mismatch (mismatch_pct)
      - 0.5 %
@@ -578,29 +577,29 @@ capacitors grew, which is why their pole radius is lower than the ring bench's f
      - 0.5 %
      - specification's limit
    * - Comparator offset (offset_mv)
-     - pending (0.249 mV)
-     - pending (-0.0005 mV)
-     - pending (0.250 mV)
+     - 0.249 mV
+     - -0.0005 mV
+     - 0.250 mV
      - comparator bench
    * - Comparator delay (delay_ns)
-     - pending (0.427 ns)
-     - pending (0.895 ns)
-     - pending (0.263 ns)
+     - 0.427 ns
+     - 0.895 ns
+     - 0.263 ns
      - comparator bench
    * - Thermal noise at the output, estimate (noise_uv)
-     - pending (526 uV)
-     - pending (469 uV)
-     - pending (596 uV)
+     - 524 uV
+     - 467 uV
+     - 595 uV
      - ota bench .noise and kT/C
    * - of which the OTA and switches, estimate
-     - pending (502 uV)
-     - pending (446 uV)
-     - pending (571 uV)
+     - 499 uV
+     - 444 uV
+     - 569 uV
      - ota bench .noise
    * - of which sampled kT/C, estimate
-     - pending (158 uV)
-     - pending (145 uV)
-     - pending (172 uV)
+     - 158 uV
+     - 145 uV
+     - 172 uV
      - kT/C
    * - Noise seed
      - 1
@@ -612,8 +611,9 @@ Plots
 -----
 
 ``make plots`` redraws the plots below with ``scripts/plots.tcl``, from the runs of the last sign-off
-in ``build/signoff`` or from run folders that you give it. The model plots use the typical parameters
-of the table above.
+in ``build/signoff`` or from run folders that you give it. The model plots were drawn with the typical
+parameters of a model run made before the comparator strobe moved to the late phases and the OTA's
+level shift grew (pole radius 0.99581), and are to be redrawn from the next sign-off.
 
 .. figure:: model_spectrum.png
 
