@@ -279,3 +279,9 @@ the schematic. A value marked as missing its limit is taken up in the text after
 .. crossings table start
 
 .. crossings table end
+
+The table is empty because ``make crossings`` has not yet run to its end. A first run was stopped to
+leave the machine to the CI run after two of its ring runs had finished, both on the schematic: slow and
+cold with typical passives gave r = 0.99881 for each path, and fast and hot at 1.08 V (the case of design
+review 6) gave r = 0.99723 (path A) and 0.99722 (path B), within 0.995 to 1.005. The other crossings,
+and the OTA, comparator, clock generator and switch runs at every crossing, have not run.
