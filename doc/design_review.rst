@@ -45,7 +45,8 @@ say which runs were made.
        latch closes, and always after phi2 has fallen. TDOA, TDOB and TVALID change together after
        phi1 rises and are read before CK1 falls.
      - ``testmode`` bench at every corner (64 of 64 at tt, ss_cold and ff_hot). The sweep of CK gaps
-       of 0, 5 and 10 ns is not built yet and stands in ``signoff/pending``.
+       of 0, 5 and 10 ns is ``make clock-gaps``, which has not run to its end and stands in
+       ``signoff/pending``.
    * - 4
      - One cleared update with a DC input measures v = x + 2 Vos, so MOS offset swamps the
        capacitor mismatch (2.6 to 5.5 % at 3 sigma against 0.5 %).
@@ -64,8 +65,10 @@ say which runs were made.
      - Finite gain, settling and coupling together take the radius to 0.9945 at ff_hot.
      - serious
      - Gain and settling budgets in the plan; summing-node coupling under 0.3 fF in the drawn core.
-     - ``ring`` bench at every corner against ``ota`` gain at the same corner. The crossing run
-       (fast, hot, 1.08 V) waits for the corners and is listed in ``signoff/pending``.
+     - ``ring`` bench at every corner against ``ota`` gain at the same corner; the ``core`` bench of
+       ``signoff/resonator.toml`` on the drawn core. The crossing run at fast, hot and 1.08 V gave
+       r = 0.99723 (``make crossings``, schematic); the rest of the crossings stand in
+       ``signoff/pending``.
    * - 7
      - The whole-circuit transient may take 13 to 90 minutes a corner.
      - serious
@@ -109,9 +112,12 @@ say which runs were made.
      - No configuration of kind analog, so a drawn array with 2 fF of summing-node coupling, or an
        LVS error, passes the schematic ring bench.
      - serious
-     - The drawn resonator gets ``signoff/resonator.toml`` of kind analog when it is drawn, and every
-       extracted row then simulates its extracted netlist.
-     - Not built yet; listed in ``signoff/pending``.
+     - The drawn resonator has ``signoff/resonator.toml`` of kind analog, with DRC, LVS, extraction
+       and the core bench on the extracted netlist. The whole-circuit benches do not simulate the
+       extracted core yet.
+     - ``signoff/resonator.toml`` (DRC and LVS clean; the planted array-unit fault is caught by LVS;
+       core radius error met at tt and ss_cold, 0.588 % at ff_hot pending). The extracted core in
+       the whole-circuit benches stands in ``signoff/pending``.
    * - 14
      - With the tone's phase free, a path B stuck at a constant moves the magnitude by only 0.16 dB.
      - serious
