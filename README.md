@@ -25,10 +25,10 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | @DE_TT@ | @DE_SS@ | @DE_FF@ | modulator, schematic |
-| Demodulated I and Q, worse component error | 0.5 dB | @DC_TT@ | @DC_SS@ | @DC_FF@ | modulator, schematic |
-| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | @PW_TT@ | @PW_SS@ | @PW_FF@ | modulator, schematic |
-| Model against transistors, demodulated magnitude | 0.3 dB | @MG_TT@ | @MG_SS@ | @MG_FF@ | modulator, model and schematic |
+| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.021 dB* | 0.022 dB* | 0.060 dB* | modulator, schematic |
+| Demodulated I and Q, worse component error | 0.5 dB | 0.139 dB* | 0.277 dB* | 0.136 dB* | modulator, schematic |
+| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.1 uW* | 116.4 uW* | 192.3 uW* | modulator, schematic |
+| Model against transistors, demodulated magnitude | 0.3 dB | pending | pending | 0.013 dB* | modulator, model and schematic |
 | SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.1 dB | 53.4 dB | 55.7 dB | model |
 | Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99856 | 0.99880 / 0.99880 | 0.99753 / 0.99753 | ring, schematic |
 | Pole radius error of the drawn core alone, worse path | 0.5 % | 0.399 % | 0.398 % | 0.588 % (missed) | core, extracted |
@@ -57,9 +57,11 @@ sampling instants and prints the gap between the two demodulated magnitudes. The
 the OTA testbench in the holding, integrating and clear states of its path. The model's SNDR carries
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
-Supply current per block at tt, from the same modulator run:
-
-@POWER_TABLE@
+Figures marked * come from modulator runs on the circuit before the comparator strobes moved to the late
+phases and the OTA's level shift grew; the model gap at ff_hot was taken on such a run's stream. The
+modulator bench on the committed circuit runs in CI and prints each figure, with the supply current of
+every block (resonator with both OTAs, comparators, DACs, clock generator, bias, sequencer and output
+drivers).
 
 ## Use
 
