@@ -212,8 +212,10 @@ set blockCurrents {}
 foreach pair $meters {
     lassign $pair source subcircuit
     set current [expr {[supply::power $times [wrdata::column $data i($source)] $startTime $endTime $vdd] / $vdd}]
-    dict incr blockCurrents $subcircuit 0
-    dict set blockCurrents $subcircuit [expr {[dict get $blockCurrents $subcircuit] + $current}]
+    if {[dict exists $blockCurrents $subcircuit]} {
+        set current [expr {[dict get $blockCurrents $subcircuit] + $current}]
+    }
+    dict set blockCurrents $subcircuit $current
 }
 
 # Run the idle sequencer on its own
