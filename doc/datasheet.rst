@@ -187,9 +187,9 @@ Rows of the specification:
      - Source
    * - Demodulated magnitude error, -6 dBFS at 1.00390625 MHz, 512 samples after 32 (demod_error_typical, demod_error)
      - 0.2 dB at tt, 0.5 dB at every corner
-     - pending (0.021 dB)
-     - pending (0.022 dB)
-     - pending (0.060 dB)
+     - 0.001 dB
+     - 0.022 dB
+     - 0.008 dB
      - modulator
      - schematic
    * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
@@ -208,9 +208,9 @@ Rows of the specification:
      - model, parameters from the schematic
    * - Model against transistors, demodulated magnitude (model_agreement)
      - 0.3 dB
-     - pending
-     - pending
-     - pending
+     - 0.009 dB
+     - 0.016 dB
+     - 0.015 dB
      - modulator
      - model and schematic
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
@@ -257,9 +257,9 @@ Rows of the specification:
      - schematic
    * - Start-up, both output common modes within 20 mV of VCM (start_up)
      - 8 us
-     - pending (0.5 us)
-     - pending (1.25 us)
-     - pending (1.25 us)
+     - 0.75 us
+     - 1 us
+     - 1.25 us
      - startup
      - schematic
    * - Test-mode decisions following + + - - (test_mode)
@@ -278,14 +278,14 @@ Rows of the specification:
      - schematic
    * - Supply power, clock generator and sequencer included (power)
      - 220 uW at tt
-     - pending (151.1 uW)
-     - pending (116.4 uW)
-     - pending (192.3 uW)
+     - 151.6 uW
+     - 117.2 uW
+     - 192.2 uW
      - modulator
      - schematic
    * - Supply power, stretch (power_stretch)
      - 120 uW at tt
-     - pending (151.1 uW, not met)
+     - 151.6 uW, not met
      -
      -
      - modulator
@@ -340,9 +340,9 @@ Rows of the design:
      - Source
    * - Demodulated I and Q, worse component error (demod_components)
      - 0.5 dB
-     - pending (0.139 dB)
-     - pending (0.277 dB)
-     - pending (0.136 dB)
+     - 0.130 dB
+     - 0.280 dB
+     - 0.093 dB
      - modulator
      - schematic
    * - Largest state, loop closed from a cleared state with the input at VCM (loop_idle_state)
@@ -407,14 +407,14 @@ synthesizes to 12 flip-flops in 55 kit cells.
 
 The ring and ota figures come from ``signoff sim`` runs of the current circuit. The ff_hot row of the
 drawn core misses its limit: the core's wiring adds 0.3 to 0.4 % of radius loss to the schematic's.
-The test-mode and start-up figures were made before the last OTA change, and the start-up run is
-being repeated.
+The modulator, test-mode and start-up figures come from the last CI run's ``signoff run``.
 
 Power
 -----
 
-The modulator bench meters each block's supply over the 512-sample window at -6 dBFS. The per-block
-figures are pending a run on the current circuit. The OTA currents below come from the ota bench.
+The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (schematic, the
+last CI run's simulation records, processed by the committed bench code). The OTA currents come from
+the ota bench.
 
 .. list-table::
    :header-rows: 1
@@ -431,49 +431,49 @@ figures are pending a run on the current circuit. The OTA currents below come fr
      - 58.5 uA
    * - resonator (both OTAs and the switches)
      -
-     - pending
-     - pending
-     - pending
+     - 103.12 uA
+     - 86.84 uA
+     - 118.37 uA
    * - comparators
      -
-     - pending
-     - pending
-     - pending
+     - 0.29 uA
+     - 0.24 uA
+     - 0.40 uA
    * - DAC logic
      -
-     - pending
-     - pending
-     - pending
+     - 2.28 uA
+     - 1.94 uA
+     - 3.15 uA
    * - clock generator
      -
-     - pending
-     - pending
-     - pending
+     - 5.41 uA
+     - 4.37 uA
+     - 7.87 uA
    * - bias
      -
-     - pending
-     - pending
-     - pending
+     - 15.06 uA
+     - 15.02 uA
+     - 15.10 uA
    * - sequencer, idle
      -
-     - pending
-     - pending
-     - pending
+     - 0.11 uA
+     - 0.07 uA
+     - 0.63 uA
    * - output buffers
      -
-     - pending
-     - pending
-     - pending
+     - 0.03 uA
+     - 0.02 uA
+     - 0.05 uA
    * - bias, comparators, clock generator, DAC logic and idle sequencer together
      - 25 uA
-     - pending
-     - pending
-     - pending
+     - 23.16 uA
+     - 21.64 uA
+     - 27.15 uA
    * - total supply power
      - 220 uW (stretch 120 uW)
-     - pending (151.1 uW)
-     - pending (116.4 uW)
-     - pending (192.3 uW)
+     - 151.6 uW
+     - 117.2 uW
+     - 192.2 uW
 
 Test mode
 ---------

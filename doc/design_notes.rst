@@ -206,6 +206,15 @@ clock's points (see the section on the phase edges), all 30 samples ran: gain mi
 +0.095 %, sigma 0.052 %, mean +/- 3 sigma from -0.159 to +0.155 % (schematic, ``signoff sim`` of the
 ``match`` bench at tt).
 
+Block currents in the modulator bench
+-------------------------------------
+
+The first CI run with supply meters on every block simulated the modulator to the end at all three
+corners and then stopped in the bench's Tcl: ``dict incr`` added the second comparator's current to the
+first one's, which was no integer. The sum is now kept with ``dict set``. The committed bench code was
+run again on the three finished simulation records, and it gave every figure (demodulated error 0.001,
+0.022 and 0.008 dB, model gap 0.009, 0.016 and 0.015 dB, power 151.6 uW at tt).
+
 Drawn resonator core
 --------------------
 

@@ -25,10 +25,10 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.021 dB* | 0.022 dB* | 0.060 dB* | modulator, schematic |
-| Demodulated I and Q, worse component error | 0.5 dB | 0.139 dB* | 0.277 dB* | 0.136 dB* | modulator, schematic |
-| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.1 uW* | 116.4 uW* | 192.3 uW* | modulator, schematic |
-| Model against transistors, demodulated magnitude | 0.3 dB | pending | pending | 0.013 dB* | modulator, model and schematic |
+| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.001 dB | 0.022 dB | 0.008 dB | modulator, schematic |
+| Demodulated I and Q, worse component error | 0.5 dB | 0.130 dB | 0.280 dB | 0.093 dB | modulator, schematic |
+| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.6 uW | 117.2 uW | 192.2 uW | modulator, schematic |
+| Model against transistors, demodulated magnitude | 0.3 dB | 0.009 dB | 0.016 dB | 0.015 dB | modulator, model and schematic |
 | SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.1 dB | 53.4 dB | 55.7 dB | model |
 | Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99856 | 0.99880 / 0.99880 | 0.99753 / 0.99753 | ring, schematic |
 | Pole radius error of the drawn core alone, worse path | 0.5 % | 0.399 % | 0.398 % | 0.588 % (missed) | core, extracted |
@@ -36,32 +36,41 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 | OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
 | OTA differential phase margin, worst state | 60 deg | 66.9 deg | 71.7 deg | 62.5 deg | ota, schematic |
 | OTA common-mode phase margin | 60 deg | 92.7 deg | 93.4 deg | 91.5 deg | ota, schematic |
-| Start-up, common modes within 20 mV of VCM | 8 us | 0.5 us | 1.25 us | 1.25 us | startup, schematic |
+| Start-up, common modes within 20 mV of VCM | 8 us | 0.75 us | 1 us | 1.25 us | startup, schematic |
 | Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | 0.5 % | -0.159 to +0.155 % | | | match, schematic |
 | Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.6, -0.4 | | | loop, schematic |
 | Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, schematic |
 | Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.43 ns | 0.90 ns | 0.26 ns | comparator, schematic |
 | Comparator offset sigma, 30 samples | 5 mV | 4.29 mV | | | comparator, schematic |
 | Clock non-overlap, least / most | 3 ns / 12 ns | 5.36 / 7.17 ns | 7.56 / 7.60 ns | 4.23 / 7.75 ns | clockgen, schematic |
-| Early phase lead / sampling skew | 1 ns / 50 ps | 2.83 ns / 1 ps | 3.77 ns / 0 ps | 2.27 ns / 2 ps | clockgen, schematic |
+| Early phase lead / sampling skew | 1 ns / 50 ps | 2.84 ns / 0 ps | 3.77 ns / 0 ps | 2.28 ns / 0 ps | clockgen, schematic |
 | Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
 | Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 198.5 ns, 0.19 ns | | | flow, stock OpenROAD flow |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 55 cells | | | `make build` (Yosys) |
 | Drawn core DRC and LVS | clean | clean, 476,740 um2 | | | signoff/resonator.toml |
 
-The start-up and test-mode figures come from the CI run before the last change to the OTA's level shift
-and the comparator strobes; every other figure is from the circuit as committed. The modulator bench
+The modulator bench
 simulates the analog loop with tie cells in place of the clock-gated sequencer and adds the sequencer's
 idle power from a run of its own. It also runs the model with the corner's block parameters on the same
 sampling instants and prints the gap between the two demodulated magnitudes. The OTA figures come from
 the OTA testbench in the holding, integrating and clear states of its path. The model's SNDR carries
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
-Figures marked * come from modulator runs on the circuit before the comparator strobes moved to the late
-phases and the OTA's level shift grew; the model gap at ff_hot was taken on such a run's stream. The
-modulator bench on the committed circuit runs in CI and prints each figure, with the supply current of
-every block (resonator with both OTAs, comparators, DACs, clock generator, bias, sequencer and output
-drivers).
+Every figure above is from the circuit as committed, from the last CI run's `signoff run` on a clean
+clone. In that run the modulator bench simulated to the end at every corner but then stopped on a fault
+in its Tcl (a sum of block currents), so its figures come from the committed bench's code run afterwards
+on the same simulation records. Supply current of each block over the 512-sample window, from the same
+modulator runs (schematic):
+
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Resonator, both OTAs and the switches | 103.12 uA | 86.84 uA | 118.37 uA |
+| Comparators A and B | 0.29 uA | 0.24 uA | 0.40 uA |
+| DAC logic A and B | 2.28 uA | 1.94 uA | 3.15 uA |
+| Clock generator | 5.41 uA | 4.37 uA | 7.87 uA |
+| Bias | 15.06 uA | 15.02 uA | 15.10 uA |
+| Sequencer, idle | 0.11 uA | 0.07 uA | 0.63 uA |
+| Output drivers and tie cells | 0.03 uA | 0.02 uA | 0.05 uA |
 
 ## Use
 
