@@ -190,6 +190,11 @@ was planned, because CI as a whole must end within 100 minutes.
      - 115 s
      - 83 s
 
+In the last clean-clone CI run, with the 5 ns step and the model's block benches beside the loop, the
+modulator bench took 65 to 66 minutes of CPU per corner, the spec group of ``signoff/mesring.toml`` 75
+minutes and its faults group 23.5 minutes after it, 98.7 minutes for the whole run. That is at the edge
+of the 100-minute budget, and the faults that rerun the ring and model benches are where time can be won.
+
 The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
 machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
 ``tvalid``, ``tdoa`` and ``tdob`` shadowed the nodes of the same names, the trap already met in the
