@@ -17,10 +17,7 @@ proc ::demod::weight {j} {
 # Check a record of samples
 proc ::demod::check {samples} {
     variable length
-    if {[llength $samples] != $length} {
-        error "demod: expected $length samples, got [llength $samples]"
-    }
-    ::numbers::require demod $samples $length
+    ::numbers::record demod $samples $length
 }
 
 # Demodulate real samples: I from 1 0 -1 0, Q from 0 1 0 -1

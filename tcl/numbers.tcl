@@ -15,3 +15,11 @@ proc ::numbers::require {name values {count 1}} {
         incr index
     }
 }
+
+# Require a record of exactly length numbers
+proc ::numbers::record {name values length} {
+    if {[llength $values] != $length} {
+        error "$name: expected $length samples, got [llength $values]"
+    }
+    require $name $values $length
+}

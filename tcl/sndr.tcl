@@ -16,10 +16,7 @@ namespace eval ::sndr {
 # Check a record of samples
 proc ::sndr::check {samples} {
     variable length
-    if {[llength $samples] != $length} {
-        error "sndr: expected $length samples, got [llength $samples]"
-    }
-    ::numbers::require sndr $samples $length
+    ::numbers::record sndr $samples $length
 }
 
 # Windowed power in every bin from 0 to half the rate
