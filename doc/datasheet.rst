@@ -611,9 +611,9 @@ Plots
 -----
 
 ``make plots`` redraws the plots below with ``scripts/plots.tcl``, from the runs of the last sign-off
-in ``build/signoff`` or from run folders that you give it. The model plots were drawn with the typical
-parameters of a model run made before the comparator strobe moved to the late phases and the OTA's
-level shift grew (pole radius 0.99581), and are to be redrawn from the next sign-off.
+in ``build/signoff`` or from run folders that you give it. The plots below were drawn from the model,
+ring and OTA run folders of the last CI run (the circuit of this datasheet, schematic core), with the model's
+typical parameters from that run (pole radius 0.99856).
 
 .. figure:: model_spectrum.png
 
