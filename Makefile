@@ -67,7 +67,7 @@ build/layout/resonator.gds: layout/resonator.tcl
 
 # Redraw the datasheet's picture of the core
 layout-png: build/layout/resonator.gds
-	python3 doc/layout_png.py build/layout/resonator.gds doc/resonator_layout.png resonator 1200
+	tclsh scripts/layout_png.tcl build/layout/resonator.gds doc/resonator_layout.png resonator 1200
 
 # Redraw the datasheet's plots from the model and the recorded runs
 # They come from the last sign-off in build/signoff, or from the runs given as name=folder in PLOTS.

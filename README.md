@@ -93,7 +93,7 @@ Runs outside CI:
 |---|---|
 | `make switch-sweep` | on-resistance of every resonator switch type over the common mode, at ss_cold and ff_hot |
 | `make gmin` | the OTA testbench's operating point at gmin 1e-12 and 1e-10, every node within 10 mV |
-| `make layout-png` | redraws `doc/resonator_layout.png` from the resonator core's GDS |
+| `make layout-png` | redraws `doc/resonator_layout.png` from the resonator core's GDS, flattened by Magic and drawn with gnuplot |
 | `make plots` | redraws the datasheet's plots with gnuplot from the last sign-off's run folders |
 | `make crossings` | the block benches at the crossings of the specification's ranges, tabulated in the design notes |
 | `make clock-gaps` | the test-mode bench with CK2-to-CK1 gaps of 0, 5 and 10 ns at typical |
@@ -110,9 +110,9 @@ Runs outside CI:
 | `rtl/` | the test-mode sequencer in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the modulator and its stimulus bench, run by Icarus |
 | `flow/` | the stock OpenROAD flow's settings and constraints for the sequencer, and its timing script |
-| `scripts/` | synthesis of the sequencer with Yosys, and its conversion to a SPICE netlist of kit cells |
+| `scripts/` | synthesis of the sequencer with Yosys, its conversion to a SPICE netlist of kit cells, and the drawing of the datasheet's plots and layout picture |
 | `bench/` | the ngspice testbenches, the Tcl drivers of the command benches and the sequencer's Icarus testbench |
-| `tcl/` | the I/Q demodulator, the SNDR measurement and every other measurement, with tcltest tests in `tests/` |
+| `tcl/` | the I/Q demodulator, the SNDR measurement and every other measurement, and the CIF reader behind the layout picture, with tcltest tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots, the design notes and the design review |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
