@@ -58,26 +58,31 @@ proc via_at {layer x y} {
 # each side's inner nets, VDD, and last each summing node with the top plates that join it, VCM between the
 # two. The n side's inner nets come first, so that the 2CF- bottom plates run far from their top plates,
 # whose coupling would add to the branch and move the pole radius.
+# The OTA's output gates float on the level-shift capacitors, so every femtofarad on them divides the
+# second stage's drive, and one to its own output is negative feedback. They run next to VDD, away from
+# the outputs.
 proc rank {net} {
     switch -regexp -- $net {
         {^OUT[AB]?P$} {return 0}
         {^VSS$} {return 1}
         {^OUT[AB]?N$} {return 2}
-        {^t[ab](dn|ip)$} {return 7}
-        {^(sum[ab]n|INP)$} {return 8}
-        {^VCM$} {return 9}
-        {^(sum[ab]p|INN)$} {return 10}
-        {^t[ab](dp|in)$} {return 11}
+        {^ng[pn]$} {return 6}
+        {^t[ab](dn|ip)$} {return 8}
+        {^(sum[ab]n|INP)$} {return 9}
+        {^VCM$} {return 10}
+        {^(sum[ab]p|INN)$} {return 11}
+        {^t[ab](dp|in)$} {return 12}
         {^[a-z][a-z0-9]*n$} {return 3}
         {^[a-z][a-z0-9]*p$} {return 5}
-        {^VDD$} {return 6}
+        {^VDD$} {return 7}
         default {return 4}
     }
 }
 
-# Summing nodes and the top plates that join them keep a free track on either side
+# Summing nodes, the top plates that join them and the output gates keep a free track on either side
 proc spaced {net} {
-    return [expr {[rank $net] >= 7 && [rank $net] <= 11}]
+    set order [rank $net]
+    return [expr {$order == 6 || ($order >= 8 && $order <= 12)}]
 }
 
 proc by_rank {a b} {
@@ -135,12 +140,17 @@ proc place {cell x y {transform ""}} {
     }
 }
 
-# MOS item: {mos nmos|pmos w l nf d g s}
-# Stripes alternate s and d from the left, each gate is contacted below its finger.
+# MOS item: {mos nmos|pmos w l nf d g s ?bare?}
+# Stripes alternate s and d from the left, each gate is contacted below its finger. A bare device has no
+# Metal2 along its stripes, only one via under each stub.
 proc mos_item {item} {
-    lassign $item kind type w l nf d g s
+    lassign $item kind type w l nf d g s bare
     set per_finger [expr {double($w) / $nf}]
-    set cell [device_cell sg13_lv_$type [list w $per_finger l $l nf $nf topc 0 botc 1 viagate 0]]
+    set parameters [list w $per_finger l $l nf $nf topc 0 botc 1 viagate 0]
+    if {$bare eq "bare"} {
+        lappend parameters viasrc 0 viadrn 0
+    }
+    set cell [device_cell sg13_lv_$type $parameters]
     global device_boxes device_gates device_stripes
     lassign $device_boxes($cell) x1 y1 x2 y2
     set pitch [expr {[u $l] + 76}]
@@ -152,10 +162,16 @@ proc mos_item {item} {
     set gate [expr {$lift + $device_gates($cell)}]
     set pins {}
     set patches {}
+    # A bare device's vias sit near the tops of its stripes, so that its two stubs run side by side only as
+    # far as they must.
+    set exit [expr {$bare eq "bare" ? max($stripe, -60) : $stripe}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {(2 * $k - $nf) * $pitch / 2}]
-        lappend pins [list [expr {$k % 2 ? $d : $s}] $x $stripe up m2]
+        lappend pins [list [expr {$k % 2 ? $d : $s}] $x $exit up m2]
         lappend patches [list m1 [expr {$x - 20}] $stripe [expr {$x + 20}] [expr {$stripe + 100}]]
+        if {$bare eq "bare"} {
+            lappend patches [list via1 [expr {$x - 20}] [expr {$exit - 20}] [expr {$x + 20}] [expr {$exit + 20}]]
+        }
     }
 
     # Gates leave on Metal1 below the contact, so that no Metal2 sits next to the stripes
@@ -199,10 +215,13 @@ proc inst_item {item} {
                 lift 0 origin $origin transform $transform pins $pins tap none]
 }
 
-# Place holders: a slot of spines, a mark on x, or a move to a mark
+# Place holders: a slot of spines, a mark on x, or a move to a mark, less an offset
 proc gap_item {item} {
-    lassign $item kind name
-    return [dict create $kind $name pins {} tap none]
+    lassign $item kind name offset
+    if {$offset eq ""} {
+        set offset 0
+    }
+    return [dict create $kind $name offset $offset pins {} tap none]
 }
 
 proc describe {item} {
@@ -333,7 +352,7 @@ proc build_block {name rows exports} {
                 continue
             }
             if {[dict exists $info at]} {
-                set x [expr {max($x, $marks([dict get $info at]))}]
+                set x [expr {max($x, $marks([dict get $info at]) - [dict get $info offset])}]
                 continue
             }
             set origin [expr {$x - [dict get $info left]}]
@@ -355,6 +374,7 @@ proc build_block {name rows exports} {
     set y 0
     set row_index 0
     set bases {}
+    set shared {}
     array unset track
     foreach layout $layouts {
         foreach side {0 1} {
@@ -367,6 +387,12 @@ proc build_block {name rows exports} {
                 set y [expr {$y + 200}]
             }
             foreach net $nets {
+                set twin [twin_of $name $net]
+                if {$twin ne "" && [lsearch -exact $nets $twin] >= 0} {
+                    set track($which,$net) $track($which,$twin)
+                    lappend shared [list $which $net $twin]
+                    continue
+                }
                 if {[spaced $net]} {
                     incr y $track_pitch
                 }
@@ -467,7 +493,19 @@ proc build_block {name rows exports} {
             set right $x
         }
     }
-    set width [expr {max($width, $right) - $spine_pitch + $spine_margin}]
+    if {[dict exists $slots right]} {
+        set width [expr {max($width, $right) - $spine_pitch + $spine_margin}]
+    }
+
+    # Check that the two paths' twins on a shared track stay apart
+    foreach pair $shared {
+        lassign $pair which net twin
+        set ours $spans($which,$net)
+        set theirs $spans($which,$twin)
+        if {[tcl::mathfunc::min {*}$ours] - [tcl::mathfunc::max {*}$theirs] < 400} {
+            error "$name: $net and $twin overlap on their shared track"
+        }
+    }
 
     # Tracks, with a label naming each inner net once
     set named {}
@@ -521,10 +559,24 @@ proc path_of {net} {
     return ""
 }
 
-# Each path's spines stand beside its own side of the array; shared ones stand at the right
+# Path A's net of the same role as a path B net of the core, or ""
+# Path A lies wholly to the left of path B in the core, so the two can share a track.
+proc twin_of {block net} {
+    if {$block ne "resonator" || [path_of $net] ne "B"} {
+        return ""
+    }
+    if {[regexp {^(sum|t|b)b(.*)$} $net -> head tail]} {
+        return ${head}a$tail
+    }
+    regexp {^(OUT|SUM|INPUT|MID|POS|NEG|RESET|IB)B(.*)$} $net -> head tail
+    return ${head}A$tail
+}
+
+# Each path's spines stand beside its own side of the array; shared ones stand at the right. The OTA's
+# spines stand at the start of its rows, so that each row's tracks end at its last pin.
 proc spine_slot {block net} {
     if {$block eq "resonator_ota"} {
-        return right
+        return ota
     }
     set path [path_of $net]
     if {$path eq "A"} {
@@ -544,22 +596,23 @@ proc ota_mos {type key d g s} {
 # OTA rows
 proc ota_rows {} {
     global cap_side item_gap cap_gap
+    # Output and input devices first, next to the spines
     set core_n {}
     foreach {key d g s} {
+        M6 OUTP ngp VSS  M6 OUTN ngn VSS  M1 xp INP tail    M1 xn INN tail
+        M2 v1p vcn xp    M2 v1n vcn xn    MC pd ctrl ctail  MC pr VCM ctail
         MB0 IB IB VSS    MT tail IB VSS   MCT ctail IB VSS  MSB pbias IB VSS
         MSC vcp IB VSS   MSR vph IB VSS   MRT rtail IB VSS  MCN vcn vcn qcn
         MCR qcn vcn rtail  MRE VDD VCM rtail  MRN vnl vnl VSS
-        M1 xp INP tail   M1 xn INN tail   M2 v1p vcn xp     M2 v1n vcn xn
-        MC pd ctrl ctail MC pr VCM ctail  M6 OUTP ngp VSS   M6 OUTN ngn VSS
     } {
         lappend core_n [ota_mos nmos $key $d $g $s]
     }
     set core_p {}
     foreach {key d g s} {
+        M5 OUTP v1p VDD      M5 OUTN v1n VDD    M3 v1p vcp yp      M3 v1n vcp yn
+        M4 yp pd VDD         M4 yn pd VDD       MD pd pd VDD       MD pr pr VDD
         MPB pbias pbias VDD  MPC vcn pbias VDD  MPR vnl pbias VDD  MCP vcp vcp VDD
-        MRP vph vph VDD      M3 v1p vcp yp      M3 v1n vcp yn      M4 yp pd VDD
-        M4 yn pd VDD         MD pd pd VDD       MD pr pr VDD       M5 OUTP v1p VDD
-        M5 OUTN v1n VDD
+        MRP vph vph VDD
     } {
         lappend core_p [ota_mos pmos $key $d $g $s]
     }
@@ -584,17 +637,21 @@ proc ota_rows {} {
         }
     }
 
-    # Capacitors, top plate first
-    set caps {}
+    # Capacitors, top plate first, a row for each side
+    # The level-shift capacitor stands next to the spines, so that the output gate's track stays short.
     foreach side {p n} {
         set out [string toupper OUT$side]
-        lappend caps [list cap $cap_side(CC) x$side $out] [list cap $cap_side(CB) ng$side v1$side]
-        lappend caps [list cap $cap_side(CR) r1a$side r1b$side] [list cap $cap_side(CR) r2a$side r2b$side]
-        lappend caps [list cap $cap_side(CS) ctrl $out]
-        lappend caps [list cap $cap_side(CSR) s1c$side s1o$side] [list cap $cap_side(CSR) s2c$side s2o$side]
+        set caps($side) [list [list cap $cap_side(CB) ng$side v1$side] [list cap $cap_side(CC) x$side $out]]
+        lappend caps($side) [list cap $cap_side(CR) r1a$side r1b$side] [list cap $cap_side(CR) r2a$side r2b$side]
+        lappend caps($side) [list cap $cap_side(CS) ctrl $out]
+        lappend caps($side) [list cap $cap_side(CSR) s1c$side s1o$side] [list cap $cap_side(CSR) s2c$side s2o$side]
     }
-    return [list [list $item_gap $core_n] [list $item_gap $switch_n] [list $item_gap $core_p] \
-                [list $item_gap $switch_p] [list $cap_gap $caps]]
+    set rows {}
+    foreach {gap items} [list $item_gap $core_n $item_gap $switch_n $item_gap $core_p $item_gap $switch_p \
+                             $cap_gap $caps(p) $cap_gap $caps(n)] {
+        lappend rows [list $gap [concat [list [list slot ota]] $items]]
+    }
+    return $rows
 }
 
 # Array of unit capacitors: 4 by 8 active units in a ring of dummies
@@ -659,22 +716,24 @@ proc path_switches {path type} {
         set inverse [string toupper $other]
         set reference [expr {$side eq "p" ? "VREFP" : "VREFN"}]
         set opposite [expr {$side eq "p" ? "VREFN" : "VREFP"}]
-        lappend items [list mos $type $reset_w $l 1 sum$p$side RESET$path$suffix OUT$path$sign]
+        lappend items [list mos $type $reset_w $l 1 sum$p$side RESET$path$suffix OUT$path$sign bare]
+        lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $hold$suffix OUT$path$inverse]
+        lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $share$suffix VCM]
+        lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side $early$suffix VCM]
+        lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side SUM$path$suffix sum$p$side]
         lappend items [list mos $type $ci_switch_w $l 1 t${p}i$side $early$suffix VCM]
         lappend items [list mos $type $ci_switch_w $l 1 t${p}i$side SUM$path$suffix sum$p$other]
         lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side INPUT$path$suffix IN$sign]
         lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side MID$path$suffix VCM]
         lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side POS$path$suffix $reference]
         lappend items [list mos $type $ci_switch_w $l 1 b${p}i$side NEG$path$suffix $opposite]
-        lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $hold$suffix OUT$path$inverse]
-        lappend items [list mos $type $cf2_switch_w $l 1 b${p}d$side $share$suffix VCM]
-        lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side $early$suffix VCM]
-        lappend items [list mos $type $cf2_switch_w $l 1 t${p}d$side SUM$path$suffix sum$p$side]
         lappend sides $items
     }
 
     # Side n is the mirror image of side p, so that each reset switch's output stripe is at an outer end,
-    # and path B is the mirror image of path A
+    # and path B is the mirror image of path A. The 2CF switch that takes the opposite output stands next to
+    # each reset switch, so that the summing-node stripe between them couples to both outputs about equally
+    # and the two couplings cancel in the differential signal.
     lassign $sides items mirrored
     foreach item [lreverse $mirrored] {
         lappend items [mirror $item]
@@ -685,10 +744,20 @@ proc path_switches {path type} {
     return $items
 }
 
+# Width that a run of items takes in a row
+proc items_width {items gap} {
+    set width 0
+    foreach item $items {
+        set info [describe $item]
+        incr width [expr {[dict get $info right] - [dict get $info left] + $gap}]
+    }
+    return $width
+}
+
 # MOS item with its stripes in the opposite order
 proc mirror {item} {
-    lassign $item kind type w l nf d g s
-    return [list $kind $type $w $l $nf $s $g $d]
+    lassign $item kind type w l nf d g s bare
+    return [list $kind $type $w $l $nf $s $g $d {*}$bare]
 }
 
 # Build the OTA, the array and the core
@@ -717,11 +786,20 @@ set array_map [dict create]
 foreach net $array_nets {
     dict set array_map $net $net
 }
+
+# OTA A is mirrored so that its spines face slot A. Path A's switches end at its slot, as path B's start at
+# its own, so that both paths' tracks are short.
+set current_block resonator
+load resonator -silent
 set rows [list \
-    [list 600 [list [list inst resonator_ota "" $ota_a] [list slot A] [list inst resonator_array "" $array_map] \
-                   [list slot B] [list mark ota_b] [list inst resonator_ota h $ota_b]]] \
-    [list $item_gap [concat [path_switches A nmos] [list [list at ota_b]] [path_switches B nmos]]] \
-    [list $item_gap [concat [path_switches A pmos] [list [list at ota_b]] [path_switches B pmos]]]]
+    [list 600 [list [list inst resonator_ota h $ota_a] [list mark slot_a] [list slot A] \
+                   [list inst resonator_array "" $array_map] [list slot B] [list mark ota_b] \
+                   [list inst resonator_ota "" $ota_b]]]]
+foreach type {nmos pmos} {
+    set switches_a [path_switches A $type]
+    lappend rows [list $item_gap [concat [list [list at slot_a [items_width $switches_a $item_gap]]] $switches_a \
+                                      [list [list at ota_b]] [path_switches B $type]]]
+}
 build_block resonator $rows $core_ports
 
 # Write the core with its cells
