@@ -39,7 +39,8 @@ save v(CLK) v(Q) v(QB)
 let half = vddc/2
 
 * Find the trip point on each ramp
-tran 0.5n 6.6u
+* A 0.5 ns step stopped at a strobe edge at ff, 85 C, 1.32 V with slow passives; 0.2 ns gets through.
+tran 0.2n 6.6u
 meas tran tup when v(Q)=$&half rise=1 td=1.65u
 meas tran tdown when v(QB)=$&half rise=1 td=4.1u
 let trip_up = -15m + 30m*(tup - 1.66u)/2.4u
@@ -53,7 +54,7 @@ let found_trips = (tup gt 1.66u) & (tdown gt 4.1u)
 alterparam vos = $&offset
 alterparam phase = 1
 reset
-tran 0.5n 1.7u
+tran 0.2n 1.7u
 meas tran dpos trig v(CLK) val=$&half rise=3 targ v(Q) val=$&half rise=1 td=1.58u
 meas tran dneg trig v(CLK) val=$&half rise=4 targ v(QB) val=$&half rise=1 td=1.62u
 

@@ -229,9 +229,9 @@ Rows of the specification:
      - schematic
    * - Pole radius error abs(r - 1) of the drawn core, worse path (core_pole_radius)
      - 0.5 %
-     - 0.399 %
-     - 0.398 %
-     - 0.588 %, not met
+     - 0.214 %
+     - 0.196 %
+     - 0.362 %
      - core
      - extracted
    * - OTA DC gain under the resonator load (ota_gain)
@@ -402,11 +402,11 @@ Rows of the design:
      - clockgen
      - schematic
 
-The drawn core measures 476,740 um2 (about 936 x 516 um) and is clean in DRC and LVS. The sequencer
+The drawn core measures 336,879 um2 (793.5 x 431.3 um) and is clean in DRC and LVS. The sequencer
 synthesizes to 12 flip-flops in 55 kit cells.
 
-The ring and ota figures come from ``signoff sim`` runs of the current circuit. The ff_hot row of the
-drawn core misses its limit: the core's wiring adds 0.3 to 0.4 % of radius loss to the schematic's.
+The ring and ota figures come from ``signoff sim`` runs of the current circuit. The drawn core's figures
+come from a whole ``signoff run`` of ``signoff/resonator.toml`` on the current layout (extracted).
 The modulator, test-mode and start-up figures come from the last CI run's ``signoff run``.
 
 Power

@@ -194,6 +194,23 @@ In the last clean-clone CI run, with the 5 ns step and the model's block benches
 modulator bench took 65 to 66 minutes of CPU per corner, the spec group of ``signoff/mesring.toml`` 75
 minutes and its faults group 23.5 minutes after it, 98.7 minutes for the whole run. That is at the edge
 of the 100-minute budget, and the faults that rerun the ring and model benches are where time can be won.
+The landing run of the same head took 102 minutes.
+
+signoff shares a run's cores among the faults of its faults group, so with eight cores each of the four
+faults got two, and the ring and model faults ran their three corners in two rounds of about 12 minutes.
+``make signoff`` now gives the mesring run half as many cores again as the machine has (12 on eight
+cores), so that each fault gets three and runs its corners in one round. The spec group is bound by its
+total CPU time either way, because the modulator bench is its longest run and starts first.
+
+Two other ways to cut the time were tried outside CI and not taken:
+
+- The modulator deck with reltol=1e-3 in place of 1e-4 took 30 % fewer time points in a 4 us run at each
+  corner, but the whole run at tt stopped with 'Timestep too small' (trouble with node vdd) at 9.0 us.
+  The bench keeps 1e-4.
+- The ring deck with a 5 ns step limit in place of 1 ns gave the same radius within 7e-6 at tt and ff_hot
+  (0.998563 against 0.998556 at tt), with 27 % fewer time points, but its end-of-phase settling figure
+  moved from 0.0033 to 0.0028 % at tt because fewer points fall near the phase's end. The bench keeps
+  1 ns, so that the settling figure keeps its resolution.
 
 The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
 machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
@@ -225,8 +242,8 @@ Drawn resonator core
 
 ``layout/resonator.tcl`` draws the core in Magic from the kit's device generators: OTA A and OTA B as
 mirror images on either side of one array of 32 cmim units in a ring of 28 dummies, with the switches of
-each path beside it and each path's vertical spines on its own side of the array. The core is 862.7 x
-514.3 um (0.444 mm2). The array cell is 267.5 x 270.0 um with its channels, and its 6 x 10 grid of units
+each path beside it and each path's vertical spines on its own side of the array. The core is 793.5 x
+431.3 um (336,879 um2). The array cell is 267.5 x 270.0 um with its channels, and its 6 x 10 grid of units
 spans 203.0 x 265.9 um. These failures were met on the way:
 
 - The generator gave two different devices the same hashed cell name, so one overwrote the other. Each
@@ -246,17 +263,36 @@ spans 203.0 x 265.9 um. These failures were met on the way:
   outputs first with VSS between them and free tracks around summing nodes and top plates.
 - Each reset switch's output stub ran beside its summing-node stub (about 2 fF). Outputs take the first
   tracks, side n is mirrored and path B mirrors path A.
+- The n-side OTA nets were ranked right after OUTN, so 20.5 fF of negative feedback sat on the floating
+  gate of the output stage. The output gates are now ranked beside VDD with free tracks around them
+  (0.6 fF).
+- Path A's switches sat about 150 um from its slot of the array, so path A was the worse path. They now
+  end at slot A, as path B's start at slot B, and the two paths' nets of the same role share one track
+  height in each channel. The script stops if the two spans come within 2 um.
+- The generator's switch device puts 0.23 to 0.35 fF between its own stripes. The reset switches are
+  drawn with bare stripes and one via near the top of each (0.10 to 0.15 fF).
 
-The extracted netlist (``signoff extract``) gives 4.08, 4.31, 4.24 and 4.47 fF between each summing
-node and its own output (sumap-OUTAP, suman-OUTAN, sumbp-OUTBP, sumbn-OUTBN). Of this, about 1.5 fF a
-unit is the plate fringe that Magic puts on every unit, which scales CI, CF and 2CF alike and drops out
-of the radius. The rest, 0.7 to 0.9 fF a side once the top plates that join the summing node are
-counted, is over the 0.3 fF budget of the plan. The two paths' summing nodes couple by 2.31 fF.
+Runs of the core bench at ff_hot on copies of the extracted netlist, each with one class of capacitors
+removed, showed where the radius goes. The summing-node-to-own-output coupling moves r by about 0.22 %
+for each fF, the 2.9 pF on inner OTA nodes by 0.05 % in all, and the cross-path coupling not at all.
+Removing a class that holds plate fringe skews the ratio of CF to 2CF, because the fringe only cancels
+while it stays on every unit.
 
-The core bench (``signoff/resonator.toml``) gives a radius error of 0.457 % at tt, 0.429 % at ss_cold and
-0.723 % at ff_hot on the extracted core, against 0.161 % at tt and 0.305 % at ff_hot on the schematic.
-The extracted netlist with its wiring capacitors removed gives 0.170 % at tt, so the drawn wiring costs
-0.3 to 0.4 %. The ff_hot row stays pending. Its attempts so far, each on the core bench:
+Each reset switch now stands next to the 2CF switch that takes the opposite output, so its
+summing-node stripe couples to both outputs about equally and the two couplings cancel in the
+differential signal. The extracted netlist (``signoff extract``) gives 3.95, 4.05, 3.95 and 4.04 fF
+between each summing node and its own output (sumap-OUTAP, suman-OUTAN, sumbp-OUTBP, sumbn-OUTBN), and
+0.88 to 0.96 fF to the same path's opposite output. Of the own-output coupling, about 3.0 fF is the
+plate fringe that Magic puts on every unit, which scales CI, CF and 2CF alike and drops out of the
+radius. The net differential excess over it is -0.04 to +0.13 fF a side, within the 0.3 fF budget of the
+plan. The cancellation rests on the two wiring couplings matching, and a 20 % spread on about 1 fF would
+move r by about 0.05 %. The two paths' summing nodes couple by 2.30 fF. The extracted wiring holds
+6172 fF in all (8300 fF before), and each summing node carries 111 to 124 fF.
+
+With attempt 3 below, the core bench (``signoff/resonator.toml``) gave a radius error of 0.457 % at tt,
+0.429 % at ss_cold and 0.723 % at ff_hot on the extracted core, against 0.161 % at tt and 0.305 % at
+ff_hot on the schematic. That extracted netlist with its wiring capacitors removed gave 0.170 % at tt, so
+the drawn wiring cost 0.3 to 0.4 %. The attempts on the core bench were:
 
 .. list-table::
    :header-rows: 1
@@ -276,10 +312,14 @@ The extracted netlist with its wiring capacitors removed gives 0.170 % at tt, so
    * - 4
      - the OTA's level shift three times larger (a schematic change, see the pole radius)
      - 0.399 % at tt, 0.588 % at ff_hot
+   * - 5
+     - OTA spines at the start of each row, output gates beside VDD, path A's switches at slot A,
+       reset switches bare and beside the opposite 2CF switch
+     - 0.214 % at tt, 0.196 % at ss_cold, 0.362 % at ff_hot
 
-The remaining excess is the summing-node coupling above its budget and the inner OTA nodes' 100 fF of
-track. Shorter tracks in the OTA blocks and separate exits for each reset switch's stripes are next. ``signoff/mesring.toml`` still simulates the schematic of
-the core, because a modulator run on the extracted core takes more CPU time than CI allows so far.
+Attempt 5 meets the row at every corner (``signoff run signoff/resonator.toml``, extracted, SIGNOFF
+PASS). ``signoff/mesring.toml`` still simulates the schematic of the core, because a modulator run on the
+extracted core takes more CPU time than CI allows.
 
 Crossings
 ---------
@@ -291,6 +331,130 @@ crossings``: slow and cold with typical passives, fast and hot at 1.08 V (the ri
 the schematic. A value marked as missing its limit is taken up in the text after the table.
 
 .. crossings table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_typical_passives
+     - ff_hot_low_supply
+     - ss_cold_fast_passives
+     - ff_hot_slow_passives
+     - sf_cold
+     - fs_cold
+   * - ring.radius_a
+     - >= 0.995, <= 1.005
+     - 0.99881
+     - 0.99723
+     - 0.99879
+     - 0.99759
+     - 0.99885
+     - 0.99843
+   * - ring.radius_b
+     - >= 0.995, <= 1.005
+     - 0.99882
+     - 0.99723
+     - 0.99879
+     - 0.99758
+     - 0.99885
+     - 0.99843
+   * - ring.centre_error_pct
+     - <= 1
+     - 3.1846e-05
+     - 5.4251e-05
+     - 3.3756e-05
+     - 6.8176e-05
+     - 3.5145e-05
+     - 3.4689e-05
+   * - ota.dc_gain_db
+     - >= 60
+     - 81.424
+     - 69.708
+     - 81.424
+     - 71.092
+     - 81.584
+     - 80.512
+   * - ota.pm_diff_deg
+     - >= 60
+     - 70.156
+     - 63.209
+     - 68.348
+     - 67.137
+     - 68.194
+     - 66.733
+   * - ota.pm_cm_deg
+     - >= 60
+     - 91.979
+     - 90.941
+     - 90.329
+     - 94.506
+     - 92.045
+     - 92.195
+   * - ota.supply_ua
+     - 
+     - 43.473
+     - 53.225
+     - 43.457
+     - 59.048
+     - 46.171
+     - 47.584
+   * - comparator.delay_ns
+     - <= 5
+     - 0.88761
+     - 0.39995
+     - 0.8799
+     - no figure
+     - 0.64387
+     - 0.58249
+   * - comparator.offset_mv
+     - <= 5
+     - -0.00043125
+     - 0.24926
+     - -0.000375
+     - no figure
+     - -0.0002875
+     - -0.0003375
+   * - clockgen.nonoverlap_ns
+     - >= 3
+     - 6.538
+     - 4.445
+     - 5.558
+     - 5.9969
+     - 5.362
+     - 6.191
+   * - clockgen.nonoverlap_max_ns
+     - <= 12
+     - 6.777
+     - 7.624
+     - 7.256
+     - 6.792
+     - 6.821
+     - 7.171
+   * - clockgen.early_ns
+     - >= 1
+     - 3.229
+     - 2.395
+     - 2.726
+     - 3.24
+     - 3.209
+     - 2.798
+   * - clockgen.skew_ps
+     - <= 50
+     - 4
+     - 1
+     - 6
+     - 0
+     - 0
+     - 2
+   * - switches.switch_tau_max_ns
+     - 
+     - 10.049
+     - 3.9161
+     - 10.049
+     - 2.7882
+     - 6.0829
+     - 5.994
 
 .. crossings table end
 

@@ -116,8 +116,8 @@ say which runs were made.
        and the core bench on the extracted netlist. The whole-circuit benches do not simulate the
        extracted core yet.
      - ``signoff/resonator.toml`` (DRC and LVS clean; the planted array-unit fault is caught by LVS;
-       core radius error met at tt and ss_cold, 0.588 % at ff_hot pending). The extracted core in
-       the whole-circuit benches stands in ``signoff/pending``.
+       core radius error 0.214, 0.196 and 0.362 % at tt, ss_cold and ff_hot, met). The extracted
+       core in the whole-circuit benches stands in ``signoff/pending``.
    * - 14
      - With the tone's phase free, a path B stuck at a constant moves the magnitude by only 0.16 dB.
      - serious

@@ -31,7 +31,7 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 | Model against transistors, demodulated magnitude | 0.3 dB | 0.009 dB | 0.016 dB | 0.015 dB | modulator, model and schematic |
 | SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.1 dB | 53.4 dB | 55.7 dB | model |
 | Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99856 | 0.99880 / 0.99880 | 0.99753 / 0.99753 | ring, schematic |
-| Pole radius error of the drawn core alone, worse path | 0.5 % | 0.399 % | 0.398 % | 0.588 % (missed) | core, extracted |
+| Pole radius error of the drawn core alone, worse path | 0.5 % | 0.214 % | 0.196 % | 0.362 % | core, extracted |
 | Ringing centre, distance from fs/4 | 1 % | 0.00005 % | 0.00003 % | 0.00007 % | ring, schematic |
 | OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
 | OTA differential phase margin, worst state | 60 deg | 66.9 deg | 71.7 deg | 62.5 deg | ota, schematic |
@@ -47,7 +47,7 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 | Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
 | Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 198.5 ns, 0.19 ns | | | flow, stock OpenROAD flow |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 55 cells | | | `make build` (Yosys) |
-| Drawn core DRC and LVS | clean | clean, 476,740 um2 | | | signoff/resonator.toml |
+| Drawn core DRC and LVS | clean | clean, 336,879 um2 | | | signoff/resonator.toml |
 
 The modulator bench
 simulates the analog loop with tie cells in place of the clock-gated sequencer and adds the sequencer's
