@@ -218,6 +218,12 @@ machine, so the bench now has 60 minutes. They then failed their measures becaus
 loop bench. The vectors were renamed. The bench then read 64 of 64 decisions at each corner, in 30 to 45
 minutes of wall time per run with ten runs on the machine, so its limit is now 90 minutes.
 
+Clock gaps
+----------
+
+``make clock-gaps`` runs the ``testmode`` bench at tt with CK2-to-CK1 gaps of 0, 5 and 10 ns. It read 64
+of 64 decisions at each gap (schematic).
+
 Mismatch samples that stop
 --------------------------
 
@@ -401,20 +407,20 @@ the schematic. A value marked as missing its limit is taken up in the text after
      - 47.584
    * - comparator.delay_ns
      - <= 5
-     - 0.88761
-     - 0.39995
-     - 0.8799
-     - no figure
-     - 0.64387
-     - 0.58249
+     - 0.88623
+     - 0.39967
+     - 0.87852
+     - 0.26901
+     - 0.64306
+     - 0.58252
    * - comparator.offset_mv
      - <= 5
-     - -0.00043125
-     - 0.24926
-     - -0.000375
-     - no figure
-     - -0.0002875
-     - -0.0003375
+     - -0.000425
+     - 0.24923
+     - -0.00039375
+     - 0.24959
+     - -0.00029375
+     - -0.00034375
    * - clockgen.nonoverlap_ns
      - >= 3
      - 6.538
@@ -458,8 +464,12 @@ the schematic. A value marked as missing its limit is taken up in the text after
 
 .. crossings table end
 
-The table is empty because ``make crossings`` has not yet run to its end. A first run was stopped to
-leave the machine to the CI run after two of its ring runs had finished, both on the schematic: slow and
-cold with typical passives gave r = 0.99881 for each path, and fast and hot at 1.08 V (the case of design
-review 6) gave r = 0.99723 (path A) and 0.99722 (path B), within 0.995 to 1.005. The other crossings,
-and the OTA, comparator, clock generator and switch runs at every crossing, have not run.
+Every figure meets its limit at every crossing (``make crossings``, schematic). The lowest pole radius
+is 0.99723 at fast and hot at 1.08 V, the case of design review 6. The OTA keeps 69.7 dB of gain and 63.2
+degrees of differential margin there, and draws at most 59.0 uA (fast and hot with slow passives). The
+switches' worst time constant is 10.0 ns at slow and cold, 25 of them in a 250 ns phase.
+
+The comparator bench first stopped with 'Timestep too small' (trouble with node vdd) at a strobe edge at
+fast and hot with slow passives, with its 0.5 ns step limit. With 0.2 ns it gets through (delay 0.27 ns,
+offset 0.25 mV). A 20 pF decoupling capacitor on the bench's supply or backward Euler steps also got
+through. The bench keeps the supply as it was and takes the 0.2 ns step at every corner.

@@ -45,8 +45,7 @@ say which runs were made.
        latch closes, and always after phi2 has fallen. TDOA, TDOB and TVALID change together after
        phi1 rises and are read before CK1 falls.
      - ``testmode`` bench at every corner (64 of 64 at tt, ss_cold and ff_hot). The sweep of CK gaps
-       of 0, 5 and 10 ns is ``make clock-gaps``, which has not run to its end and stands in
-       ``signoff/pending``.
+       of 0, 5 and 10 ns (``make clock-gaps``, tt, schematic) read 64 of 64 at each gap.
    * - 4
      - One cleared update with a DC input measures v = x + 2 Vos, so MOS offset swamps the
        capacitor mismatch (2.6 to 5.5 % at 3 sigma against 0.5 %).
@@ -66,9 +65,9 @@ say which runs were made.
      - serious
      - Gain and settling budgets in the plan; summing-node coupling under 0.3 fF in the drawn core.
      - ``ring`` bench at every corner against ``ota`` gain at the same corner; the ``core`` bench of
-       ``signoff/resonator.toml`` on the drawn core. The crossing run at fast, hot and 1.08 V gave
-       r = 0.99723 (``make crossings``, schematic); the rest of the crossings stand in
-       ``signoff/pending``.
+       ``signoff/resonator.toml`` on the drawn core (0.362 % at ff_hot, extracted, with the
+       summing-node excess at -0.04 to +0.13 fF a side). The crossing run at fast, hot and 1.08 V
+       gave r = 0.99723, the lowest of the six crossings (``make crossings``, schematic).
    * - 7
      - The whole-circuit transient may take 13 to 90 minutes a corner.
      - serious
