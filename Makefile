@@ -23,19 +23,12 @@ test:
 # Run the tests, then the whole sign-off
 check: build test signoff
 
-# Cores for each configuration's run
-# signoff shares a run's cores among its faults, so mesring gets half as many again as the machine has,
-# and each of its four faults then runs its three corners in one round.
-SIGNOFF_JOBS ?= $(shell nproc)
-MESRING_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
-
 # Run every configuration, and fail if any of them fails
 # The configurations run side by side, because the modulator bench alone sets the time of the longest.
 signoff: build
 	@mkdir -p build; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    jobs=$$(case $$name in mesring) echo $(MESRING_JOBS);; *) echo $(SIGNOFF_JOBS);; esac); \
-	    ( $(SIGNOFF) run $$config -j $$jobs > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	    ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
 	done; wait; status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); echo "-- $$config"; cat build/signoff-$$name.log; \
 	    [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \

@@ -7,6 +7,9 @@ comparator delay and offset
 * Supply ramp
 Vsupply supply_src 0 PWL(0 0 1u {vdd})
 Rsupply supply_src VDD 0.5
+* The block's share of the supply decoupling. Without it the run stopped at a strobe edge at ff, 85 C,
+* 1.32 V with slow passives, with the whole strobe current through the source's 0.5 Ohm.
+Cdecouple VDD 0 20p
 
 * Strobe with 19 ns of evaluation
 Vclk clk_src 0 PULSE(0 {vdd} {tstart} 1n 1n 19n {tstrobe})
@@ -39,8 +42,7 @@ save v(CLK) v(Q) v(QB)
 let half = vddc/2
 
 * Find the trip point on each ramp
-* A 0.5 ns step stopped at a strobe edge at ff, 85 C, 1.32 V with slow passives; 0.2 ns gets through.
-tran 0.2n 6.6u
+tran 0.5n 6.6u
 meas tran tup when v(Q)=$&half rise=1 td=1.65u
 meas tran tdown when v(QB)=$&half rise=1 td=4.1u
 let trip_up = -15m + 30m*(tup - 1.66u)/2.4u
@@ -54,7 +56,7 @@ let found_trips = (tup gt 1.66u) & (tdown gt 4.1u)
 alterparam vos = $&offset
 alterparam phase = 1
 reset
-tran 0.2n 1.7u
+tran 0.5n 1.7u
 meas tran dpos trig v(CLK) val=$&half rise=3 targ v(Q) val=$&half rise=1 td=1.58u
 meas tran dneg trig v(CLK) val=$&half rise=4 targ v(QB) val=$&half rise=1 td=1.62u
 

@@ -197,20 +197,19 @@ of the 100-minute budget, and the faults that rerun the ring and model benches a
 The landing run of the same head took 102 minutes.
 
 signoff shares a run's cores among the faults of its faults group, so with eight cores each of the four
-faults got two, and the ring and model faults ran their three corners in two rounds of about 12 minutes.
-``make signoff`` now gives the mesring run half as many cores again as the machine has (12 on eight
-cores), so that each fault gets three and runs its corners in one round. The spec group is bound by its
-total CPU time either way, because the modulator bench is its longest run and starts first.
+faults gets two, and the ring and model faults run their three corners in two rounds of about 12 minutes.
+A CI run with ``-j 12`` for the mesring run, so that each fault would get three, was stopped after 70
+minutes: with 13 runs on eight cores the modulator bench had taken only 2500 s of CPU of its 3900 s, and
+the whole run would have passed 110 minutes. ``make signoff`` gives each run the machine's cores again.
 
-Two other ways to cut the time were tried outside CI and not taken:
+The ring deck now takes a 5 ns step limit in place of 1 ns. At tt and ff_hot it gave the same radius
+within 7e-6 (0.998563 against 0.998556 at tt) with 27 % fewer time points, and its end-of-phase
+settling figure moved from 0.0033 to 0.0028 % at tt, because fewer points fall near the phase's end. The
+ring and model faults and the model's block benches run the same deck, so the faults group is shorter.
 
-- The modulator deck with reltol=1e-3 in place of 1e-4 took 30 % fewer time points in a 4 us run at each
-  corner, but the whole run at tt stopped with 'Timestep too small' (trouble with node vdd) at 9.0 us.
-  The bench keeps 1e-4.
-- The ring deck with a 5 ns step limit in place of 1 ns gave the same radius within 7e-6 at tt and ff_hot
-  (0.998563 against 0.998556 at tt), with 27 % fewer time points, but its end-of-phase settling figure
-  moved from 0.0033 to 0.0028 % at tt because fewer points fall near the phase's end. The bench keeps
-  1 ns, so that the settling figure keeps its resolution.
+The modulator deck with reltol=1e-3 in place of 1e-4 took 30 % fewer time points in a 4 us run at each
+corner, but the whole run at tt stopped with 'Timestep too small' (trouble with node vdd) at 9.0 us.
+The bench keeps 1e-4.
 
 The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
 machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
@@ -325,7 +324,10 @@ the drawn wiring cost 0.3 to 0.4 %. The attempts on the core bench were:
 
 Attempt 5 meets the row at every corner (``signoff run signoff/resonator.toml``, extracted, SIGNOFF
 PASS). ``signoff/mesring.toml`` still simulates the schematic of the core, because a modulator run on the
-extracted core takes more CPU time than CI allows.
+extracted core takes more CPU time than CI allows. A 4 us run of the modulator deck at tt took 133 s of CPU
+on the extracted core of attempt 5 against 93 s on the schematic, with about the same number of time
+points (6391 against 6205), so each point costs 1.4 times as much. That is about 94 minutes a corner for
+the modulator bench, against 65.
 
 Crossings
 ---------
@@ -407,20 +409,20 @@ the schematic. A value marked as missing its limit is taken up in the text after
      - 47.584
    * - comparator.delay_ns
      - <= 5
-     - 0.88623
-     - 0.39967
-     - 0.87852
-     - 0.26901
-     - 0.64306
-     - 0.58252
+     - 0.88766
+     - 0.39995
+     - 0.87995
+     - 0.26976
+     - 0.64387
+     - 0.58249
    * - comparator.offset_mv
      - <= 5
-     - -0.000425
-     - 0.24923
-     - -0.00039375
-     - 0.24959
-     - -0.00029375
-     - -0.00034375
+     - -0.00041875
+     - 0.24932
+     - -0.0004125
+     - 0.24956
+     - -0.0003
+     - -0.00035
    * - clockgen.nonoverlap_ns
      - >= 3
      - 6.538
@@ -470,6 +472,9 @@ degrees of differential margin there, and draws at most 59.0 uA (fast and hot wi
 switches' worst time constant is 10.0 ns at slow and cold, 25 of them in a 250 ns phase.
 
 The comparator bench first stopped with 'Timestep too small' (trouble with node vdd) at a strobe edge at
-fast and hot with slow passives, with its 0.5 ns step limit. With 0.2 ns it gets through (delay 0.27 ns,
-offset 0.25 mV). A 20 pF decoupling capacitor on the bench's supply or backward Euler steps also got
-through. The bench keeps the supply as it was and takes the 0.2 ns step at every corner.
+fast and hot with slow passives, where the bench fed the comparator from its source through 0.5 Ohm
+with no decoupling at all. A step limit of 0.2 ns in place of 0.5 ns got through, and so did backward
+Euler steps, but the 0.2 ns step doubled the bench's CPU time and 33 runs of it slowed a CI run. The
+bench now gives the comparator 20 pF of supply decoupling, its share of the chip's, and keeps the 0.5 ns
+step. It then runs at every crossing (delay 0.27 ns and offset 0.25 mV at fast and hot with slow
+passives) and at the three corners (0.90 ns at ss_cold, 0.26 ns at ff_hot).
