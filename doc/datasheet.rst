@@ -215,14 +215,14 @@ Rows of the specification:
      - model and schematic
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
      - 0.995 to 1.005
-     - 0.99856 / 0.99856
-     - 0.99880 / 0.99880
-     - 0.99753 / 0.99753
+     - 0.99856 / 0.99857
+     - 0.99878 / 0.99878
+     - 0.99755 / 0.99754
      - ring
      - schematic
    * - Ringing centre, distance from fs/4 (ring_centre)
      - 1 %
-     - 0.00005 %
+     - 0.00003 %
      - 0.00003 %
      - 0.00007 %
      - ring
@@ -405,15 +405,15 @@ Rows of the design:
 The drawn core measures 336,879 um2 (793.5 x 431.3 um) and is clean in DRC and LVS. The sequencer
 synthesizes to 12 flip-flops in 55 kit cells.
 
-The ring and ota figures come from ``signoff sim`` runs of the current circuit. The drawn core's figures
-come from a whole ``signoff run`` of ``signoff/resonator.toml`` on the current layout (extracted).
-The modulator, test-mode and start-up figures come from the last CI run's ``signoff run``.
+Every figure of the table comes from the last CI run's ``signoff run`` on a clean clone: the drawn core's
+from ``signoff/resonator.toml`` on the current layout (extracted), the others from
+``signoff/mesring.toml`` (schematic core).
 
 Power
 -----
 
 The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (schematic, the
-last CI run's simulation records, processed by the committed bench code). The OTA currents come from
+last CI run). The OTA currents come from
 the ota bench.
 
 .. list-table::
@@ -545,8 +545,8 @@ path mismatch, which is set at the specification's 3-sigma limit of 0.5 % as a s
 thermal noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the
 sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The parameters below come from the model bench at each corner (``signoff sim`` of the ``model`` bench,
-block benches on the schematic).
+The parameters below come from the model bench at each corner (the last CI run's ``model`` bench, block
+benches on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -567,9 +567,9 @@ block benches on the schematic).
      - 71.06 dB
      - ota bench
    * - Pole radius, path A / path B (radius_a, radius_b)
-     - 0.99852 / 0.99853
-     - 0.99874 / 0.99874
-     - 0.99758 / 0.99756
+     - 0.99853 / 0.99853
+     - 0.99876 / 0.99876
+     - 0.99758 / 0.99757
      - ring bench, 12 updates
    * - Path gain mismatch (mismatch_pct)
      - 0.5 %

@@ -30,9 +30,9 @@ benches of `signoff/mesring.toml` still simulate its schematic. A row that misse
 | Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.6 uW | 117.2 uW | 192.2 uW | modulator, schematic |
 | Model against transistors, demodulated magnitude | 0.3 dB | 0.009 dB | 0.016 dB | 0.015 dB | modulator, model and schematic |
 | SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.1 dB | 53.4 dB | 55.7 dB | model |
-| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99856 | 0.99880 / 0.99880 | 0.99753 / 0.99753 | ring, schematic |
+| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99857 | 0.99878 / 0.99878 | 0.99755 / 0.99754 | ring, schematic |
 | Pole radius error of the drawn core alone, worse path | 0.5 % | 0.214 % | 0.196 % | 0.362 % | core, extracted |
-| Ringing centre, distance from fs/4 | 1 % | 0.00005 % | 0.00003 % | 0.00007 % | ring, schematic |
+| Ringing centre, distance from fs/4 | 1 % | 0.00003 % | 0.00003 % | 0.00007 % | ring, schematic |
 | OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
 | OTA differential phase margin, worst state | 60 deg | 66.9 deg | 71.7 deg | 62.5 deg | ota, schematic |
 | OTA common-mode phase margin | 60 deg | 92.7 deg | 93.4 deg | 91.5 deg | ota, schematic |
@@ -57,10 +57,9 @@ the OTA testbench in the holding, integrating and clear states of its path. The 
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
 Every figure above is from the circuit as committed, from the last CI run's `signoff run` on a clean
-clone. In that run the modulator bench simulated to the end at every corner but then stopped on a fault
-in its Tcl (a sum of block currents), so its figures come from the committed bench's code run afterwards
-on the same simulation records. Supply current of each block over the 512-sample window, from the same
-modulator runs (schematic):
+clone, except the drawn core's rows, which come from the same run's `signoff/resonator.toml`
+(extracted), and the sequencer's size from Yosys. Supply current of each block over the 512-sample
+window, from the same modulator runs (schematic):
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
