@@ -211,6 +211,13 @@ The modulator deck with reltol=1e-3 in place of 1e-4 took 30 % fewer time points
 corner, but the whole run at tt stopped with 'Timestep too small' (trouble with node vdd) at 9.0 us.
 The bench keeps 1e-4.
 
+The clean-clone CI run of this state (``.ci/run``, eight cores, nothing else running after its first 20
+minutes) passed in 107 minutes: the spec group of ``signoff/mesring.toml`` took 86.5 minutes and its
+faults group 19.3 minutes. The modulator bench alone took more than 76 minutes of CPU a corner, against
+the 65 to 66 minutes of the earlier run, on the same circuit and deck. CI is still over its 100 minutes.
+The test-mode bench (three runs of 30 to 37 minutes at a 1 ns step) and the match bench (30 samples of
+about two minutes) are the next places to win time.
+
 The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
 machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
 ``tvalid``, ``tdoa`` and ``tdob`` shadowed the nodes of the same names, the trap already met in the
