@@ -148,8 +148,8 @@ Run times
 ---------
 
 CPU seconds of one ngspice thread per run, schematic, with eight to ten runs sharing the machine's eight
-cores. The modulator bench's limit of 100 minutes leaves 20 % over its measured time, not the 50 % that
-was planned, because CI as a whole must end within 100 minutes.
+cores. The modulator bench's limit of 115 minutes leaves about 50 % over the 76 minutes of CPU a corner
+of the last CI run, but CI as a whole must end within 100 minutes, which the last run missed (see below).
 
 .. list-table::
    :header-rows: 1

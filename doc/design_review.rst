@@ -73,8 +73,10 @@ say which runs were made.
      - serious
      - Sequencer of at most 12 flip-flops and 60 cells, clock-gated while idle; every fault aimed at a
        short bench; the modulator bench's time limit set from a measured run.
-     - The modulator bench's measured run times at the three corners (80 to 84 minutes of one core for
-       the loop without the sequencer), recorded in ``doc/design_notes.rst``.
+     - The modulator bench's measured run times at the three corners, recorded in
+       ``doc/design_notes.rst`` (more than 76 minutes of CPU a corner in the last CI run, with the
+       model's block benches beside it). The last clean-clone CI run passed in 107 minutes, over the
+       100-minute budget, which stays open.
    * - 8
      - With the switches frozen for .ac, the summing nodes and the CMFB node float and the .op
        rails the outputs.
