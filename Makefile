@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings clock-gaps layout layout-png plots
+.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings clock-gaps layout extracted layout-png plots
 
 all: build
 
@@ -15,7 +15,7 @@ all: build
 deps:
 	bash scripts/install-deps.sh
 
-build: sequencer layout
+build: sequencer layout extracted
 
 test:
 	tclsh tests/all.tcl
@@ -57,6 +57,16 @@ build/layout/resonator.gds: layout/resonator.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	LAYOUT_DIR=build/layout $(MAGIC) layout/resonator.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep "^layout:" build/layout.log
+
+# The drawn core as the whole-circuit benches simulate it: Magic's extraction through signoff, with the
+# parallel fingers merged into one instance each (tcl/parallel.tcl)
+extracted: build/extracted/resonator_merged.spice
+
+build/extracted/resonator_merged.spice: build/layout/resonator.gds cells/resonator.sp cells/ota.sp \
+		scripts/merge_extracted.tcl tcl/parallel.tcl
+	rm -f build/extracted/resonator.spice
+	$(SIGNOFF) extract signoff/resonator.toml resonator
+	tclsh scripts/merge_extracted.tcl build/extracted/resonator.spice $@
 
 # Redraw the datasheet's picture of the core
 layout-png: build/layout/resonator.gds

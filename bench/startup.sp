@@ -1,5 +1,4 @@
 mesring start-up from a supply ramp
-.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp
@@ -11,7 +10,8 @@ mesring start-up from a supply ramp
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .save v(VDD) v(VCM) v(xdut.xloop.outap) v(xdut.xloop.outan) v(xdut.xloop.outbp) v(xdut.xloop.outbn)
-.tran 1n 13u
+* A 5 ns step limit, as in the modulator and ring benches, where it moved the sampled states by 50 uV at most.
+.tran 5n 13u
 
 .control
 set num_threads=1

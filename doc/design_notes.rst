@@ -330,11 +330,25 @@ the drawn wiring cost 0.3 to 0.4 %. The attempts on the core bench were:
      - 0.214 % at tt, 0.196 % at ss_cold, 0.362 % at ff_hot
 
 Attempt 5 meets the row at every corner (``signoff run signoff/resonator.toml``, extracted, SIGNOFF
-PASS). ``signoff/mesring.toml`` still simulates the schematic of the core, because a modulator run on the
-extracted core takes more CPU time than CI allows. A 4 us run of the modulator deck at tt took 133 s of CPU
-on the extracted core of attempt 5 against 93 s on the schematic, with about the same number of time
-points (6391 against 6205), so each point costs 1.4 times as much. That is about 94 minutes a corner for
-the modulator bench, against 65.
+PASS). A 4 us run of the modulator deck at tt then took 133 s of CPU on the extracted core against 93 s
+on the schematic, with about the same number of time points (6391 against 6205), so each point cost 1.4
+times as much: about 94 minutes a corner for the modulator bench, against 65, more than CI allows.
+
+Cause: the layout splits each wide device into fingers (a 12u/2u mirror into twelve 1u/2u devices, a
+20u/0.25u output device into eight), and Magic extracts every finger as an instance of its own: 374
+transistor instances against the schematic's 248, each a PSP evaluation at every Newton iteration.
+
+Fix: ``make extracted`` takes Magic's extraction (``signoff extract``) and merges the fingers that share
+gate, bulk, drain and source and have the same model and sizes into one instance with m = N
+(``scripts/merge_extracted.tcl``, ``tcl/parallel.tcl``, tested in ``tests/parallel.test``). Each merged
+instance has the fingers' mean as, ad, ps and pd, so its junction area and perimeter are the fingers'
+total, and the kit's MOS subcircuit divides its mismatch by sqrt(m w l), as for the separate fingers.
+Every wiring capacitor stays. The merged netlist has 248 transistors. Both configurations name it as the
+resonator's ``extracted`` netlist, so ``signoff run signoff/resonator.toml`` checks it against the
+schematic by LVS (308 devices and 45 ports match) and its wiring (6172 fF, all of Magic's), and every
+whole-circuit bench of ``signoff/mesring.toml`` simulates it. The same 4 us modulator run at tt took
+97.7 s of CPU on the merged netlist against 92.6 s on the schematic, and gave the same decisions as the
+unmerged extraction, with the supply current within 77 nA (runs outside CI, one ngspice thread each).
 
 Crossings
 ---------
