@@ -64,9 +64,9 @@ extracted: build/extracted/resonator_merged.spice
 
 build/extracted/resonator_merged.spice: build/layout/resonator.gds cells/resonator.sp cells/ota.sp \
 		scripts/merge_extracted.tcl tcl/parallel.tcl
-	rm -f build/extracted/resonator.spice
-	$(SIGNOFF) extract signoff/resonator.toml resonator
-	tclsh scripts/merge_extracted.tcl build/extracted/resonator.spice $@
+	rm -rf build/extracted && mkdir -p build/extracted
+	$(SIGNOFF) extract -D merged= --to build/extracted/magic signoff/resonator.toml resonator
+	tclsh scripts/merge_extracted.tcl build/extracted/magic/resonator.spice $@
 
 # Redraw the datasheet's picture of the core
 layout-png: build/layout/resonator.gds
