@@ -10,8 +10,9 @@ mesring start-up from a supply ramp
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .save v(VDD) v(VCM) v(xdut.xloop.outap) v(xdut.xloop.outan) v(xdut.xloop.outbp) v(xdut.xloop.outbn)
-* A 5 ns step limit, as in the modulator and ring benches, where it moved the sampled states by 50 uV at most.
-.tran 5n 13u
+* Keep the 1 ns step limit: with 5 ns the sampled common modes moved by up to 5 mV on the extracted core,
+* and the settling time from 1 to 3.5 us at tt.
+.tran 1n 13u
 
 .control
 set num_threads=1

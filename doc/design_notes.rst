@@ -350,6 +350,17 @@ whole-circuit bench of ``signoff/mesring.toml`` simulates it. The same 4 us modu
 97.7 s of CPU on the merged netlist against 92.6 s on the schematic, and gave the same decisions as the
 unmerged extraction, with the supply current within 77 nA (runs outside CI, one ngspice thread each).
 
+Start-up on the extracted core
+------------------------------
+
+On the extracted core the outputs' common mode steps by about 17 mV between the two phases of each
+path (0.601 and 0.618 V on path A at tt, after 10 us), where the schematic's stays within 1 mV of 0.604
+V. The step sits close to the start-up row's 20 mV band, so the settling time moves with small errors:
+with the bench's step limit at 5 ns it read 3.5 us at tt, with 1 ns 1 us, and the sampled common modes
+of the two runs differ by up to 5 mV (runs of ``bench/startup.sp`` at tt outside CI, extracted). The
+bench keeps its 1 ns step. The cause of the step in the drawn core (the sense capacitors' wiring is the
+first suspect) is not found yet; the row holds with margin to its 8 us.
+
 Crossings
 ---------
 
