@@ -50,13 +50,7 @@ proc ::demod::iq {samples} {
 
 # Demodulate a +1/-1 bitstream
 proc ::demod::bitstream {bits} {
-    set index 0
-    foreach bit $bits {
-        if {$bit ne "1" && $bit ne "-1"} {
-            error "demod: bit $index is '$bit', expected 1 or -1"
-        }
-        incr index
-    }
+    ::numbers::bits demod $bits
     return [iq $bits]
 }
 

@@ -23,3 +23,14 @@ proc ::numbers::record {name values length} {
     }
     require $name $values $length
 }
+
+# Require a decision stream of +1 and -1 only
+proc ::numbers::bits {name bits} {
+    set index 0
+    foreach bit $bits {
+        if {$bit ne "1" && $bit ne "-1"} {
+            error "$name: bit $index is '$bit', expected 1 or -1"
+        }
+        incr index
+    }
+}

@@ -89,12 +89,6 @@ proc ::sndr::measure {samples} {
 
 # SNDR of a +1/-1 decision stream
 proc ::sndr::bitstream {bits} {
-    set index 0
-    foreach bit $bits {
-        if {$bit ne "1" && $bit ne "-1"} {
-            error "sndr: bit $index is '$bit', expected 1 or -1"
-        }
-        incr index
-    }
+    ::numbers::bits sndr $bits
     return [measure $bits]
 }
