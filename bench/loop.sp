@@ -1,4 +1,5 @@
 mesring closed-loop polarity
+.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 
 * Timing

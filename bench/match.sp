@@ -1,4 +1,5 @@
 mesring path-to-path gain match
+.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 
 * Timing

@@ -1,7 +1,7 @@
 # Modulator bench
 
 set root [pwd]
-foreach name {numbers wrdata demod stream supply meter ring blocks model extracted} {
+foreach name {numbers wrdata demod stream supply meter ring blocks model} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -90,15 +90,16 @@ for {set step 0} {$step < 720} {incr step} {
 set tonePhase $best
 puts "modulator: tone phase $tonePhase deg, $periods periods"
 
-# The drawn core comes from the netlist, extracted; the modulator above it from its schematic
+# Include the parent cells that the netlist does not define
 set handle [open $env(SIGNOFF_NETLIST) r]
 set netlist [read $handle]
 close $handle
-if {[catch {extracted::require $netlist resonator} message]} {
-    puts stderr "modulator: $message"
-    exit 1
+set parents {}
+foreach {cell path} [list resonator cells/resonator.sp modulator cells/modulator.sp] {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
+        lappend parents ".include [file join $root $path]"
+    }
 }
-set parents [list ".include [file join $root cells modulator.sp]"]
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # Place the loop's blocks at the top, each on a metered supply

@@ -1,4 +1,5 @@
 mesring free-ringing resonator, loop open
+.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 
 * Timing

@@ -1,4 +1,5 @@
 mesring start-up from a supply ramp
+.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp
@@ -10,8 +11,6 @@ mesring start-up from a supply ramp
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .save v(VDD) v(VCM) v(xdut.xloop.outap) v(xdut.xloop.outan) v(xdut.xloop.outbp) v(xdut.xloop.outbn)
-* Keep the 1 ns step limit: with 5 ns the sampled common modes moved by up to 5 mV on the extracted core,
-* and the settling time from 1 to 3.5 us at tt.
 .tran 1n 13u
 
 .control

@@ -1,4 +1,5 @@
 mesring test mode
+.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp
@@ -10,8 +11,7 @@ mesring test mode
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .save v(VDD) v(CK1) v(TVALID) v(TDOA) v(TDOB)
-* A 5 ns step limit, as in the modulator and ring benches, where it moved the sampled states by 50 uV at most.
-.tran 5n 26u
+.tran 1n 26u
 
 .control
 set num_threads=1

@@ -218,6 +218,14 @@ the 65 to 66 minutes of the earlier run, on the same circuit and deck. CI is sti
 The test-mode bench (three runs of 30 to 37 minutes at a 1 ns step) and the match bench (30 samples of
 about two minutes) are the next places to win time.
 
+Three more settings of the modulator deck were timed in 4 us runs at tt on the merged extracted core,
+with six runs sharing the machine: trtol=15 and reltol=2e-4 each took 9 % less CPU time than the bench's
+settings (88.5 and 89.1 s against 97.7 s alone), and a 10 ns step limit none (100.3 s). Neither 9 % is
+worth the risk of another late 'Timestep too small', so the deck keeps its settings. The test-mode deck
+at a 5 ns step limit read 64 of 64 decisions at every corner on the extracted core in the CI run above,
+but went back to 1 ns with the schematic core, on which 5 ns has not run; the start-up deck stays at
+1 ns (see Start-up on the extracted core).
+
 The first test-mode runs stopped at the 30-minute default limit of a bench while ten runs shared the
 machine, so the bench now has 60 minutes. They then failed their measures because the deck's vectors
 ``tvalid``, ``tdoa`` and ``tdob`` shadowed the nodes of the same names, the trap already met in the
@@ -343,12 +351,27 @@ gate, bulk, drain and source and have the same model and sizes into one instance
 (``scripts/merge_extracted.tcl``, ``tcl/parallel.tcl``, tested in ``tests/parallel.test``). Each merged
 instance has the fingers' mean as, ad, ps and pd, so its junction area and perimeter are the fingers'
 total, and the kit's MOS subcircuit divides its mismatch by sqrt(m w l), as for the separate fingers.
-Every wiring capacitor stays. The merged netlist has 248 transistors. Both configurations name it as the
-resonator's ``extracted`` netlist, so ``signoff run signoff/resonator.toml`` checks it against the
-schematic by LVS (308 devices and 45 ports match) and its wiring (6172 fF, all of Magic's), and every
-whole-circuit bench of ``signoff/mesring.toml`` simulates it. The same 4 us modulator run at tt took
-97.7 s of CPU on the merged netlist against 92.6 s on the schematic, and gave the same decisions as the
-unmerged extraction, with the supply current within 77 nA (runs outside CI, one ngspice thread each).
+Every wiring capacitor stays. The merged netlist has 248 transistors. ``signoff/resonator.toml`` names
+it as the resonator's ``extracted`` netlist, so its run checks it against the schematic by LVS (308
+devices and 45 ports match) and its wiring (6172 fF, all of Magic's), and its core bench simulates it
+(333 s for the three corners in the last CI run, against 741 s on the unmerged extraction). The same 4 us
+modulator run at tt took 97.7 s of CPU on the merged netlist against 92.6 s on the schematic, and gave
+the same decisions as the unmerged extraction, with the supply current within 77 nA (runs outside CI,
+one ngspice thread each).
+
+The whole-circuit benches on the merged extracted core, in one clean-clone CI run (``.ci/run``, 98.7
+minutes, exit 2): the ring, match, loop, start-up and test-mode benches met their rows at every corner,
+and the modulator bench at tt and ff_hot (demodulated error 0.023 and 0.042 dB, components 0.208 and
+0.180 dB, model gap 0.034 and 0.071 dB, power 159.9 and 205.8 uW). At ss_cold the modulator deck stopped
+with 'Timestep too small' (trouble with node vdd) 0.63 us into the supply ramp, where the schematic
+passes since the ramp got its points. The ring deck of the open-2CF fault, with the fault drawn into the
+layout too, stopped the same way at ff_hot 4.5 us in, and so did the model bench's ring deck under that
+fault, so neither fault was caught. The extracted figures of that run: pole radius A / B 0.99792 /
+0.99892 at tt, 0.99804 / 0.99897 at ss_cold, 0.99649 / 0.99757 at ff_hot; ringing centre 0.016, 0.015
+and 0.017 %; start-up 1, 4 and 3.5 us; path mismatch -0.286 to +0.120 % (mean +/- 3 sigma of 30
+samples); test mode 64 of 64 at each corner. ``signoff/mesring.toml`` went back to the schematic core,
+which stands in ``signoff/pending`` with these figures. The cause of the stop inside the ramp on the
+extracted core is not found.
 
 Start-up on the extracted core
 ------------------------------
@@ -359,7 +382,8 @@ V. The step sits close to the start-up row's 20 mV band, so the settling time mo
 with the bench's step limit at 5 ns it read 3.5 us at tt, with 1 ns 1 us, and the sampled common modes
 of the two runs differ by up to 5 mV (runs of ``bench/startup.sp`` at tt outside CI, extracted). The
 bench keeps its 1 ns step. The cause of the step in the drawn core (the sense capacitors' wiring is the
-first suspect) is not found yet; the row holds with margin to its 8 us.
+first suspect) is not found yet. In the CI run on the extracted core (see Drawn resonator core) the
+start-up took 1, 4 and 3.5 us at tt, ss_cold and ff_hot, within the row's 8 us.
 
 Crossings
 ---------

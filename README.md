@@ -20,7 +20,8 @@ Each figure comes from the named bench, run with `signoff sim` or `signoff run` 
 "Schematic" means transistors with estimated wire loads, "extracted" the drawn core with the capacitance
 that Magic extracts, and "model" the real-number model with block parameters simulated at that corner.
 The resonator core is drawn and signed off on its own (`signoff/resonator.toml`), but the whole-circuit
-benches of `signoff/mesring.toml` still simulate its schematic. A row that misses its limit stands in
+benches of `signoff/mesring.toml` still simulate its schematic: a CI run with the extracted core in them
+stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it with the figures it gave. A row that misses its limit stands in
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, has every row with its run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
@@ -98,7 +99,10 @@ Runs outside CI:
 | `make clock-gaps` | the test-mode bench with CK2-to-CK1 gaps of 0, 5 and 10 ns at typical |
 
 `make build` also draws the resonator core (`make layout`, Magic with the kit's device generators) into
-`build/layout/`, where `signoff/resonator.toml` finds it for DRC, LVS, extraction and the core bench.
+`build/layout/`, where `signoff/resonator.toml` finds it for DRC and LVS, and writes its extraction with
+the parallel fingers merged into one instance each (`make extracted`, `signoff extract` and
+`scripts/merge_extracted.tcl`) to `build/extracted/`, which the same configuration checks against the
+schematic and simulates in the core bench.
 
 ## Layout of the project
 
