@@ -115,7 +115,8 @@ say which runs were made.
      - serious
      - The drawn resonator has ``signoff/resonator.toml`` of kind analog, with DRC, LVS, extraction
        and the core bench on the extracted netlist. The whole-circuit benches do not simulate the
-       extracted core yet.
+       extracted core yet: one CI run with it stopped with 'Timestep too small' at ss_cold
+       (``doc/design_notes.rst``, Drawn resonator core).
      - ``signoff/resonator.toml`` (DRC and LVS clean; the planted array-unit fault is caught by LVS;
        core radius error 0.214, 0.196 and 0.362 % at tt, ss_cold and ff_hot, met). The extracted
        core in the whole-circuit benches stands in ``signoff/pending``.
