@@ -370,8 +370,14 @@ fault, so neither fault was caught. The extracted figures of that run: pole radi
 0.99892 at tt, 0.99804 / 0.99897 at ss_cold, 0.99649 / 0.99757 at ff_hot; ringing centre 0.016, 0.015
 and 0.017 %; start-up 1, 4 and 3.5 us; path mismatch -0.286 to +0.120 % (mean +/- 3 sigma of 30
 samples); test mode 64 of 64 at each corner. ``signoff/mesring.toml`` went back to the schematic core,
-which stands in ``signoff/pending`` with these figures. The cause of the stop inside the ramp on the
-extracted core is not found.
+which stands in ``signoff/pending`` with these figures.
+
+The first 1.2 us of the ss_cold modulator deck of that run, outside CI: on the merged netlist it stops
+at 0.627 us as in CI, on Magic's unmerged extraction it passes the ramp, and on the merged netlist with
+each group written as one device of the fingers' total w, as, ad, ps and pd in place of m = N it passes
+too. The multiplier form is what trips the ramp at ss_cold. The summed form changes the narrow-width
+terms of the fingers a little (one 12u device in place of twelve 1u ones) and has not run longer than
+this; it is the next attempt for the whole-circuit benches.
 
 Start-up on the extracted core
 ------------------------------
