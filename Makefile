@@ -58,8 +58,8 @@ build/layout/resonator.gds: layout/resonator.tcl
 	LAYOUT_DIR=build/layout $(MAGIC) layout/resonator.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep "^layout:" build/layout.log
 
-# The drawn core as the whole-circuit benches simulate it: Magic's extraction through signoff, with the
-# parallel fingers merged into one instance each (tcl/parallel.tcl)
+# The drawn core as signoff/resonator.toml checks and simulates it: Magic's extraction through signoff,
+# with the parallel fingers merged into one instance each (tcl/parallel.tcl)
 extracted: build/extracted/resonator_merged.spice
 
 build/extracted/resonator_merged.spice: build/layout/resonator.gds cells/resonator.sp cells/ota.sp \

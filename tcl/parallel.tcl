@@ -71,6 +71,23 @@ proc ::parallel::transistor {line models} {
     return [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model params $params]
 }
 
+# Number of transistor instances inside the subcircuits of the text
+proc ::parallel::count {text {models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}}} {
+    set count 0
+    set inside 0
+    foreach line [lines $text] {
+        set lower [string tolower [string trim $line]]
+        if {[string match .subckt* $lower]} {
+            set inside 1
+        } elseif {[string match .ends* $lower]} {
+            set inside 0
+        } elseif {$inside && [transistor $line $models] ne ""} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # Merge the parallel transistors of every subcircuit in the text and return the new text
 # models lists the transistor subcircuits by name, in lower case.
 proc ::parallel::merge {text {models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}}} {

@@ -88,4 +88,9 @@ test parallel-partial-areas {areas on some fingers only fail} -body {
     parallel::merge [cell "X1 A G B VSS sg13_lv_nmos as=1p w=1u l=0.5u" "X2 A G B VSS sg13_lv_nmos w=1u l=0.5u"]
 } -returnCodes error -result {parallel: as is on some of the parallel fingers of X1 and not on others}
 
+test parallel-count {transistors are counted inside subcircuits only, before and after a merge} -body {
+    set text "X9 A G B VSS sg13_lv_nmos w=1u l=0.5u\n[cell {X1 A G B VSS sg13_lv_nmos w=1u l=0.5u} {X2 B G A VSS sg13_lv_nmos w=1u l=0.5u} {X3 A B G VSS sg13_lv_pmos w=1u l=0.5u} {C1 A B 1f}]"
+    list [parallel::count $text] [parallel::count [parallel::merge $text]]
+} -result {3 2}
+
 cleanupTests
