@@ -30,12 +30,38 @@ set tstop [expr {$tstart + $periods * $tck}]
 set amplitude [expr {$vfs / 2.0}]
 
 # Start ngspice on a deck in the background
+# Its output comes back through a pipe, so that the progress lines of the loop deck can be shown as they
+# arrive while the rest goes to the log.
 proc start {deck log} {
-    return [open |[list ngspice -b $deck >& $log] w]
+    set run [open |[list ngspice -b $deck 2>@1] r]
+    fconfigure $run -blocking 0 -buffering line
+    set handle [open $log w]
+    fileevent $run readable [list copy $run $handle]
+    return $run
+}
+
+# Copy what ngspice printed to its log, and show the progress lines
+proc copy {run handle} {
+    while {[gets $run line] >= 0} {
+        puts $handle $line
+        if {[string match "modulator: simulated *" $line]} {
+            puts $line
+            flush stdout
+        }
+    }
+    if {[eof $run]} {
+        fileevent $run readable {}
+        close $handle
+        set ::ended($run) 1
+    }
 }
 
 # Wait for a run, and stop the bench if ngspice failed or reported an error
 proc finish {run deck log} {
+    if {![info exists ::ended($run)]} {
+        vwait ::ended($run)
+    }
+    fconfigure $run -blocking 1
     if {[catch {close $run} message]} {
         puts stderr "modulator: ngspice failed on [file tail $deck]: $message"
         exit 1
@@ -111,6 +137,19 @@ lassign [meter::lift $modulatorText modulator \
     loopLines meters
 set meterSaves [lmap pair $meters {format i(%s) [lindex $pair 0]}]
 
+# Run a transient in stretches, and print the simulated time at the end of each
+proc progress {tstop stretch} {
+    set lines {}
+    set command run
+    for {set mark $stretch} {$mark < $tstop} {set mark [expr {$mark + $stretch}]} {
+        lappend lines "stop when time > $mark" $command \
+            [format "shell echo modulator: simulated %g us" [expr {round($mark * 1e6)}]] "delete all"
+        set command resume
+    }
+    lappend lines $command
+    return [join $lines \n]
+}
+
 # Write the deck
 # The sequencer is clock-gated in normal operation and holds OPEN, KICK and CLR low, so tie cells stand in
 # for it here and its idle power comes from a run of its own below. It would double the device count.
@@ -140,7 +179,7 @@ Cdoutb DOUTB 0 20f
 .tran 5n $tstop
 .control
 set num_threads=1
-run
+[progress $tstop 10e-6]
 set wr_singlescale
 set wr_vecnames
 wrdata [file join $folder modulator.txt] v(loop_p1e) v(loop_p2e) v(douta) v(doutb) i(vsupply) [join $meterSaves]
@@ -219,7 +258,8 @@ foreach pair $meters {
 }
 
 # Run the idle sequencer on its own
-# It takes phi1 from a source with the clock generator's timing, and its controls must stay low.
+# The deck clocks it from CK1, which has the period of the phi1 that clocks it in the chip, and its
+# controls must stay low.
 set sequencerNetlist [file join $root build sequencer sequencer.sp]
 if {![file readable $sequencerNetlist]} {
     puts stderr "modulator: $sequencerNetlist is missing; run make first"

@@ -168,9 +168,10 @@ Performance
 
 Each figure below was made by the named bench of the sign-off configuration with ``signoff sim`` at
 the corner of its column. The source says whether the figure comes from the model, the schematic
-(transistors with estimated wire loads) or the extracted layout. A figure marked pending waits for a
-run on the current circuit, and the value after it is the best one recorded so far, made on the
-circuit before the last OTA and comparator-strobe changes.
+(transistors with estimated wire loads) or the extracted layout. In the whole-circuit benches
+(``modulator``, ``ring``, ``startup``, ``testmode``, ``match`` and ``loop``) the resonator core is
+simulated from its schematic, which carries no wire loads because they belong to the drawn core, so
+those figures are marked "schematic core, no wiring".
 
 Rows of the specification:
 
@@ -191,7 +192,7 @@ Rows of the specification:
      - 0.022 dB
      - 0.008 dB
      - modulator
-     - schematic
+     - schematic core, no wiring
    * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
      - at least 48 dB
      - 54.1 dB
@@ -212,21 +213,21 @@ Rows of the specification:
      - 0.016 dB
      - 0.015 dB
      - modulator
-     - model and schematic
+     - model and schematic core, no wiring
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
      - 0.995 to 1.005
      - 0.99856 / 0.99857
      - 0.99878 / 0.99878
      - 0.99755 / 0.99754
      - ring
-     - schematic
+     - schematic core, no wiring
    * - Ringing centre, distance from fs/4 (ring_centre)
      - 1 %
      - 0.00003 %
      - 0.00003 %
      - 0.00007 %
      - ring
-     - schematic
+     - schematic core, no wiring
    * - Pole radius error abs(r - 1) of the drawn core, worse path (core_pole_radius)
      - 0.5 %
      - 0.214 %
@@ -261,35 +262,35 @@ Rows of the specification:
      - 1 us
      - 1.25 us
      - startup
-     - schematic
+     - schematic core, no wiring
    * - Test-mode decisions following + + - - (test_mode)
      - 64 of 64
      - 64
      - 64
      - 64
      - testmode
-     - schematic
+     - schematic core, no wiring
    * - Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples (path_mismatch)
      - +/-0.5 %
      - -0.159 to +0.155 %
      -
      -
      - match
-     - schematic
+     - schematic core, no wiring
    * - Supply power, clock generator and sequencer included (power)
      - 220 uW at tt
      - 151.6 uW
      - 117.2 uW
      - 192.2 uW
      - modulator
-     - schematic
+     - schematic core, no wiring
    * - Supply power, stretch (power_stretch)
      - 120 uW at tt
      - 151.6 uW, not met
      -
      -
      - modulator
-     - schematic
+     - schematic core, no wiring
    * - Failed checks of the sequencer bench, reset test included (sequencer_bench)
      - 0
      - 0
@@ -344,21 +345,21 @@ Rows of the design:
      - 0.280 dB
      - 0.093 dB
      - modulator
-     - schematic
+     - schematic core, no wiring
    * - Largest state, loop closed from a cleared state with the input at VCM (loop_idle_state)
      - 0.6 V
      - 0.40 V
      -
      -
      - loop
-     - schematic
+     - schematic core, no wiring
    * - Path A / path B decisions demodulated by a 0.2 V square wave at fs/4 (loop_polarity_a, loop_polarity_b)
      - -1 to -0.2
      - -0.6 / -0.4
      -
      -
      - loop
-     - schematic
+     - schematic core, no wiring
    * - Comparator delay, 1 mV beyond the offset (comparator_delay, comparator_delay_typical)
      - 10 ns, 5 ns at tt
      - 0.427 ns
