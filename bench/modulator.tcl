@@ -180,6 +180,7 @@ Cdoutb DOUTB 0 20f
 .control
 set num_threads=1
 [progress $tstop 10e-6]
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata [file join $folder modulator.txt] v(loop_p1e) v(loop_p2e) v(douta) v(doutb) i(vsupply) [join $meterSaves]
@@ -206,6 +207,20 @@ if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEA
 finish $loopRun $deck $loopLog
 set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 puts "modulator: ngspice took $elapsed s"
+
+# Read the loop deck's own account of its cost
+set handle [open $loopLog r]
+set loopText [read $handle]
+close $handle
+set cost {}
+foreach {name label} {analysis_s {Total analysis time \(seconds\)} points {Transient timepoints}
+                      rejected {Rejected timepoints}} {
+    if {![regexp -line "^$label = (\\S+)" $loopText -> value]} {
+        puts stderr "modulator: the loop deck's log has no line '$label'"
+        exit 1
+    }
+    dict set cost $name $value
+}
 
 # Build the stream
 set data [wrdata::read [file join $folder modulator.txt]]
@@ -330,3 +345,6 @@ dict for {subcircuit current} $blockCurrents {
 puts [format "sequencer_ua = %.3f" [expr {$sequencerPower / $vdd}]]
 puts [format "outputs_ua = %.3f" [expr {($loopPower - [tcl::mathop::+ {*}[dict values $blockCurrents]] * $vdd) / $vdd}]]
 puts [format "ngspice_s = %.1f" $elapsed]
+puts [format "ngspice_analysis_s = %.1f" [dict get $cost analysis_s]]
+puts [format "time_points = %d" [dict get $cost points]]
+puts [format "rejected_points = %d" [dict get $cost rejected]]
