@@ -21,19 +21,176 @@ Rck2 ck2s ck2 50
 
 Xcg vdd 0 ck1 ck2 p1 p1b p2 p2b p1e p1eb p2e p2eb sta stb clockgen
 
-* resonator switch gates and wiring, 150 fF on each phase line
-Xl1 p1 0 cap_cmim w=9.95u l=9.95u
-Xl2 p1b 0 cap_cmim w=9.95u l=9.95u
-Xl3 p2 0 cap_cmim w=9.95u l=9.95u
-Xl4 p2b 0 cap_cmim w=9.95u l=9.95u
-Xl5 p1e 0 cap_cmim w=9.95u l=9.95u
-Xl6 p1eb 0 cap_cmim w=9.95u l=9.95u
-Xl7 p2e 0 cap_cmim w=9.95u l=9.95u
-Xl8 p2eb 0 cap_cmim w=9.95u l=9.95u
+* loop loads on the phase lines
+* Each line carries copies of the devices that it drives in the loop, with the switch channels on VCM,
+* and 50 fF of route across the core. The DAC and sequencer inputs are counted as inv_1-sized gates.
+Xl1 p1 vcm vdd 0 true_load
+Xl2 p1b vcm vdd 0 complement_load
+Xl3 p2 vcm vdd 0 true_load
+Xl4 p2b vcm vdd 0 complement_load
+Xl5 p1e vcm vdd 0 early_load
+Xl6 p1eb vcm vdd 0 early_complement_load
+Xl7 p2e vcm vdd 0 early_load
+Xl8 p2eb vcm vdd 0 early_complement_load
 
-* comparator clock and DAC latch, 30 fF on each strobe
-Xl9 sta 0 cap_cmim w=4.42u l=4.42u
-Xl10 stb 0 cap_cmim w=4.42u l=4.42u
+* comparator clock devices on each strobe
+Xl9 sta vdd 0 strobe_load
+Xl10 stb vdd 0 strobe_load
+
+* common mode for the switch channels
+Vvcm vcm_src 0 {vcm}
+Rvcm vcm_src vcm 10
+Cvcm vcm 0 100p
+
+* one logic input, an inv_1 with 2 fF on its output
+.subckt logic_input A VDD VSS
+XN y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XP y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XW y VSS cparasitic c=2f
+.ends logic_input
+
+* P1 or P2
+* The P1 line's inputs are path A's hold pins, path B's integrate pins and the sequencer's clock.
+* The P2 line takes the same count, so that both phases see the larger of the two loads.
+.subckt true_load LINE VCM VDD VSS
+
+* 2CF switches
+XS1 VCM LINE VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS2 VCM LINE VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS3 VCM LINE VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS4 VCM LINE VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* level-shift refresh switches of both OTAs
+XR1 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR2 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR3 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR4 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR5 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR6 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR7 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR8 VCM LINE VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* common-mode refresh switches of both OTAs
+XC1 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC2 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC3 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC4 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC5 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC6 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC7 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC8 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC9 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC10 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC11 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC12 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC13 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC14 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC15 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC16 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* DAC latch and gate inputs, six hold and three integrate
+XD1 LINE VDD VSS logic_input
+XD2 LINE VDD VSS logic_input
+XD3 LINE VDD VSS logic_input
+XD4 LINE VDD VSS logic_input
+XD5 LINE VDD VSS logic_input
+XD6 LINE VDD VSS logic_input
+XD7 LINE VDD VSS logic_input
+XD8 LINE VDD VSS logic_input
+XD9 LINE VDD VSS logic_input
+
+* sequencer flops and clock gate
+XQ1 LINE VDD VSS logic_input
+XQ2 LINE VDD VSS logic_input
+XQ3 LINE VDD VSS logic_input
+XQ4 LINE VDD VSS logic_input
+
+* route
+XW LINE VSS cparasitic c=50f
+.ends true_load
+
+* P1B or P2B
+.subckt complement_load LINE VCM VDD VSS
+
+* 2CF switches
+XS1 VCM LINE VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS2 VCM LINE VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS3 VCM LINE VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS4 VCM LINE VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* level-shift refresh switches of both OTAs
+XR1 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR2 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR3 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR4 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR5 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR6 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR7 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR8 VCM LINE VCM VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* common-mode refresh switches of both OTAs
+XC1 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC2 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC3 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC4 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC5 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC6 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC7 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC8 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC9 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC10 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC11 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC12 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC13 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC14 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC15 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC16 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* route
+XW LINE VSS cparasitic c=50f
+.ends complement_load
+
+* P1E or P2E
+.subckt early_load LINE VCM VDD VSS
+
+* CI top-plate switches
+XT1 VCM LINE VCM VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XT2 VCM LINE VCM VSS sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* 2CF top-plate switches
+XS1 VCM LINE VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS2 VCM LINE VCM VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* DAC summing-node gate
+XD1 LINE VDD VSS logic_input
+
+* route
+XW LINE VSS cparasitic c=50f
+.ends early_load
+
+* P1EB or P2EB
+.subckt early_complement_load LINE VCM VDD VSS
+
+* CI top-plate switches
+XT1 VCM LINE VCM VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XT2 VCM LINE VCM VDD sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* 2CF top-plate switches
+XS1 VCM LINE VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS2 VCM LINE VCM VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* route
+XW LINE VSS cparasitic c=50f
+.ends early_complement_load
+
+* STA or STB
+.subckt strobe_load LINE VDD VSS
+XT VSS LINE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP1 VDD LINE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP2 VDD LINE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP3 VDD LINE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP4 VDD LINE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends strobe_load
 
 .options method=gear reltol=1e-4
 .tran 0.1n 2700n

@@ -36,7 +36,7 @@ Xg2e z2 e2 VSS VDD VSS sg13g2_nor2_2
 Xg2l y2 e2 d2 VDD VSS sg13g2_nor2_2
 
 * phase 1 drivers
-* inv_4: under 1 ns edges into 150 fF at ss_cold
+* inv_4: edges under 0.5 ns into the loop's line loads at ss_cold
 * inv_2: complement predriver, one stage behind the true phase
 Xd1e P1E z1 VDD VSS sg13g2_inv_4
 Xd1eb z1b z1 VDD VSS sg13g2_inv_2
