@@ -90,6 +90,55 @@ sampled states by 50 uV at most. At ss_cold it then stopped 0.59 us into the sup
 clock edge, while 1 and 2 ns steps passed. The supply ramp now carries a point at every hundredth of its
 length, and with those points the 5 ns run passed the ramp.
 
+The search for the cause went on with the clock sources' dense points replaced by plain trapezoids
+through 50 Ohm, on the modulator deck cut to 3 to 20 us (runs outside CI, schematic core, one ngspice
+thread each). The whole deck stopped at 4.006 us at ss_cold and 17.502 us at ff_hot, and ran the 20 us
+at tt (515 s of CPU). A deck of the clock generator alone, with the loop's line loads and a 5 ns step
+limit, also stopped (13.75 us at ss_cold), so it can test a change in about a minute. At each stop the
+enable gate (nand2) is switching on its late feedback input with CK already high. Its inner stack node
+of about 1 fF swings 0.16 V within one step, its output rises 6.5 mV above VDD just before it falls,
+and the step is then cut by eight down to 6e-21 s at first order without a converged point. The kit
+cells' floating stack nodes reach -0.15 to -0.22 V through coupling, in the clock generator, the
+comparators and the DAC logic alike. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result with plain clocks
+   * - 1
+     - the clock generator's gates as own transistors with as, ad, ps and pd and 1 fF on every inner node
+     - the deck with the DACs' control latches tied off ran 3 us at ss_cold and ff_hot, but the whole
+       20 us deck stopped at 0.586 us at ss_cold (in the supply ramp) and 6.752 us at ff_hot
+   * - 2
+     - the enable gates' inputs swapped, so that the feedback drives the upper NMOS
+     - stopped at 0.584 us at ss_cold
+   * - 3
+     - Schmitt-trigger receivers on the four RC nodes
+     - the clock generator's own deck stopped at 14.77 us at ss_cold and 4.003 us at ff_hot
+   * - 4
+     - inv_4 complement predrivers in place of inv_2
+     - the clock generator's deck ran 40 us at ss_cold, but the whole deck stopped at 0.585 us at
+       ss_cold and 5.252 us at ff_hot
+
+Each change only moved the stop, as an edit of the netlist's order does. The stops near 0.585 us at
+ss_cold fall in the supply ramp while the comparators' latches regenerate and the clock is idle, so the
+fault is not in the clock generator alone. The cause is not found after these attempts, and the dense
+points stay. Note that a .tran start time lowers ngspice's step limit to a fiftieth of the saved span,
+so you must give the step limit as well when you save a window near a stop.
+
+Where the time goes
+-------------------
+
+A 3 us modulator deck at tt spends about 430 of every 475 time points within 25 ns of a clock edge
+(histogram of the saved time axis). Between the edges the step sits at its 5 ns limit. Within the first
+nanosecond after CK1 falls the steps are about 20 ps long, while the phases, the strobes and the DAC
+selects switch and the comparator regenerates. Only about 30 of those points come from the dense
+source points, which agrees with the 11 % that plain clocks saved. The cost therefore follows the
+number of devices that are evaluated at every point, and not the step limit, as the 10 ns trial below
+also showed.
+
 OTA common-mode margin
 ----------------------
 
