@@ -1,50 +1,146 @@
 * Feedback DAC and test-control latch
 
-.subckt dac VDD VSS Q HOLD INTEG INTEGE OPEN KICK CLR OPENL KICKL CLRL
+.subckt dac VDD VSS Q HOLD HOLDB INTEG INTEGE OPEN KICK CLR OPENL KICKL CLRL
 + SUM SUMB INPUT INPUTB MID MIDB POS POSB NEG NEGB RESET RESETB
 
-* Capture decision and controls while the path holds
-* The decision is latched too, so a strobe that starts before INTEG falls cannot move the reference mid-phase.
-XLY decision Q HOLD VDD VSS sg13g2_dlhq_1
-XLO OPENL OPEN HOLD VDD VSS sg13g2_dlhq_1
-XLK KICKL KICK HOLD VDD VSS sg13g2_dlhq_1
-XLC CLRL CLR HOLD VDD VSS sg13g2_dlhq_1
+* Latches, transparent while the path holds
+* Each is a clocked inverter into the storage node, an output inverter and a clocked feedback inverter,
+* so both polarities are free. The decision is latched too, so a strobe that starts before INTEG falls
+* cannot move the reference mid-phase.
+* 0.5u/0.75u: a light load on the comparator's output and on the control routes
+* 0.3u: feedback only holds the node, and must not fight the input stage
+* 0.5u/0.75u output: two or three gate inputs of the logic below
 
-* Top plates to the summing node unless clearing
-XGS sum_n CLRL INTEGE VDD VSS sg13g2_nand2b_1
+* decision
+XMYP1 yp1 Q VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMYP2 decision_n HOLDB yp1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMYN2 decision_n HOLD yn1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMYN1 yn1 Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMYP3 decision decision_n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMYN3 decision decision_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMYP4 yp4 decision VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMYP5 decision_n HOLD yp4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMYN5 decision_n HOLDB yn4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMYN4 yn4 decision VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Bottom plates to the input unless the loop is open
-XGI input_n OPENL HOLD VDD VSS sg13g2_nand2b_1
+* OPEN
+XMOP1 op1 OPEN VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMOP2 openl_n HOLDB op1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMON2 openl_n HOLD on1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMON1 on1 OPEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOP3 OPENL openl_n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMON3 OPENL openl_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOP4 op4 OPENL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP5 openl_n HOLD op4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMON5 openl_n HOLDB on4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMON4 on4 OPENL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Bottom plates to VCM when open, except in a kicked integration
-XGM0 integ_idle KICKL INTEG VDD VSS sg13g2_nor2b_1
-XGM1 mid_n HOLD integ_idle OPENL VDD VSS sg13g2_o21ai_1
+* KICK
+XMKP1 kp1 KICK VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMKP2 kickl_n HOLDB kp1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMKN2 kickl_n HOLD kn1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKN1 kn1 KICK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKP3 KICKL kickl_n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMKN3 KICKL kickl_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKP4 kp4 KICKL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKP5 kickl_n HOLD kp4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKN5 kickl_n HOLDB kn4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKN4 kn4 KICKL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Reference for y = +1, also forced by a kick
-XGP0 closed_plus OPENL decision VDD VSS sg13g2_nor2b_1
-XGP1 pos_n KICKL closed_plus INTEG VDD VSS sg13g2_o21ai_1
+* CLR
+XMCP1 cp1 CLR VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMCP2 clrl_n HOLDB cp1 VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMCN2 clrl_n HOLD cn1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCN1 cn1 CLR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCP3 CLRL clrl_n VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMCN3 CLRL clrl_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCP4 cp4 CLRL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCP5 clrl_n HOLD cp4 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCN5 clrl_n HOLDB cn4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCN4 cn4 CLRL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Reference for y = -1
-XGN0 closed_minus KICKL OPENL decision VDD VSS sg13g2_nor3_1
-XGN1 neg_n closed_minus INTEG VDD VSS sg13g2_nand2_1
+* Select logic
+* Each gate drives only its select's driver, so minimum stacks suffice. The phase inputs sit next to
+* the output, because they arrive last.
+* 1u: series stacks of two; 2u: the stack of four in NEG
 
-* CF reset
-XGR reset_n CLRL VDD VSS sg13g2_inv_1
+* top plates to the summing node unless clearing
+XMSP1 sum_n INTEGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP2 sum_n clrl_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN1 sum_n INTEGE sn1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSN2 sn1 clrl_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bottom plates to the input unless the loop is open
+* The NOR drives INPUT itself, one stage after HOLDB, which lags HOLD by one stage.
+* 0.5u/2u: under 1 ns into INPUT's 70 fF at ss_cold through the stack of two PMOS
+XMIP1 ip1 OPENL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIP2 INPUT HOLDB ip1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN1 INPUT HOLDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN2 INPUT OPENL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bottom plates to VCM when open, except in a kicked integration
+XMMN1 mid_n OPENL mn1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMN2 mn1 HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMN3 mn1 INTEG mn3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMN4 mn3 kickl_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMP1 mid_n OPENL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMP2 mid_n HOLD mp2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMP3 mp2 INTEG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMP4 mp2 kickl_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference for y = +1, also forced by a kick
+XMPN1 pos_n INTEG pn1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPN2 pn1 KICKL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPN3 pn1 decision pn3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPN4 pn3 openl_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPP1 pos_n INTEG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPP2 pos_n KICKL pp2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPP3 pp2 decision VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPP4 pp2 openl_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference for y = -1
+XMNN1 neg_n INTEG nn1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNN2 nn1 kickl_n nn2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNN3 nn2 openl_n nn3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNN4 nn3 decision_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNP1 neg_n INTEG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNP2 neg_n kickl_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNP3 neg_n openl_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNP4 neg_n decision_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Complementary drivers for the transmission gates
-* SUM takes the x4 pair because it drives the CI and 2CF top-plate gates of both sides, about 0.3 pF.
-XDS0 SUM sum_n VDD VSS sg13g2_inv_4
-XDS1 SUMB sum_n VDD VSS sg13g2_buf_4
-XDI0 INPUT input_n VDD VSS sg13g2_inv_2
-XDI1 INPUTB input_n VDD VSS sg13g2_buf_2
-XDM0 MID mid_n VDD VSS sg13g2_inv_2
-XDM1 MIDB mid_n VDD VSS sg13g2_buf_2
-XDP0 POS pos_n VDD VSS sg13g2_inv_2
-XDP1 POSB pos_n VDD VSS sg13g2_buf_2
-XDN0 NEG neg_n VDD VSS sg13g2_inv_2
-XDN1 NEGB neg_n VDD VSS sg13g2_buf_2
-XDR0 RESET reset_n VDD VSS sg13g2_inv_1
-XDR1 RESETB reset_n VDD VSS sg13g2_buf_1
+* Each complement is one inverter on its true line, so the two edges are one stage apart.
+* SUM and SUMB carry the CI and 2CF top-plate gates of both sides, about 180 fF and 120 fF with the
+* route. 1.5u/3u and 1u/2u keep both edges near 0.4 ns at ss_cold, so SUM opens well inside
+* the 1 ns early lead of INTEGE.
+XMDSN0 SUM sum_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMDSP0 SUM sum_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMDSN1 SUMB SUM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDSP1 SUMB SUM VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* INPUT, MID, POS and NEG each gate two 5u NMOS and two 5u PMOS switches, about 70 fF and 50 fF
+* with the route. 0.5u/1u and 0.4u/0.8u keep both edges under 0.6 ns at ss_cold.
+XMDIN1 INPUTB INPUT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDIP1 INPUTB INPUT VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMDMN0 MID mid_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDMP0 MID mid_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDMN1 MIDB MID VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDMP1 MIDB MID VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMDPN0 POS pos_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDPP0 POS pos_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDPN1 POSB POS VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDPP1 POSB POS VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMDNN0 NEG neg_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDNP0 NEG neg_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDNN1 NEGB NEG VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDNP1 NEGB NEG VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* RESET gates two 2u NMOS and two 2u PMOS switches, about 35 fF and 25 fF with the route.
+* 0.4u/0.8u: CF reset is not timed, and this still switches within 0.5 ns at ss_cold.
+XMDRN0 RESET clrl_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDRP0 RESET clrl_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMDRN1 RESETB RESET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDRP1 RESETB RESET VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * Routes to the core
 XW0 SUM VSS cparasitic c=15f

@@ -17,9 +17,9 @@ Xcompa VDD VSS outap outan sta DA dab comparator
 Xcompb VDD VSS outbp outbn stb DB dbb comparator
 
 * feedback DACs
-Xdaca VDD VSS DA P1 p2 p2e OPEN KICK CLR openla kickla clrla
+Xdaca VDD VSS DA P1 p1b p2 p2e OPEN KICK CLR openla kickla clrla
 + suma sumab inputa inputab mida midab posa posab nega negab reseta resetab dac
-Xdacb VDD VSS DB p2 P1 p1e OPEN KICK CLR openlb kicklb clrlb
+Xdacb VDD VSS DB p2 p2b P1 p1e OPEN KICK CLR openlb kicklb clrlb
 + sumb sumbb inputb inputbb midb midbb posb posbb negb negbb resetb resetbb dac
 
 * routes
