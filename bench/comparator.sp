@@ -30,11 +30,16 @@ Binn inn_src 0 V={vcm}-({phase}*V(step)+(1-{phase})*V(ramp))/2
 Rinp inp_src INP 200
 Rinn inn_src INN 200
 
-* Device and its DAC load
+* Device and its loads in the loop
+* Q carries the route to the DAC, the DAC latch, the output buffer and the sequencer's decision
+* flip-flop, and QB carries nothing. The DAC latch is held transparent.
 XDUT VDD 0 INP INN CLK Q QB comparator
-XLOAD VDD 0 Q VDD 0 0 0 0 0 openl kickl clrl sum sumb input inputb mid midb pos posb neg negb
+XWQ Q 0 cparasitic c=30f
+XLOAD VDD 0 Q VDD 0 0 0 0 0 0 openl kickl clrl sum sumb input inputb mid midb pos posb neg negb
 + reset resetb dac
-XWQB QB 0 cparasitic c=10f
+XOUT dout Q VDD 0 sg13g2_buf_2
+Cdout dout 0 20f
+XFLOP flop 0 Q VDD VDD 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
