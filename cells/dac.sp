@@ -60,9 +60,9 @@ XMCN5 clrl_n HOLDB cn4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMCN4 cn4 CLRL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Select logic
-* Each gate drives only its select's driver, so minimum stacks suffice. The phase inputs sit next to
-* the output, because they arrive last.
-* 1u: series stacks of two; 2u: the stack of four in NEG
+* Apart from INPUT's NOR, each gate drives only its select's driver, so small devices suffice. The
+* phase input of SUM, POS and NEG sits next to the output, because it arrives last.
+* 1u, and 2u for the NMOS stacks of SUM and NEG
 
 * top plates to the summing node unless clearing
 XMSP1 sum_n INTEGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -72,7 +72,7 @@ XMSN2 sn1 clrl_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 
 * bottom plates to the input unless the loop is open
 * The NOR drives INPUT itself, one stage after HOLDB, which lags HOLD by one stage.
-* 0.5u/2u: under 1 ns into INPUT's 70 fF at ss_cold through the stack of two PMOS
+* 0.5u/2u: under 0.5 ns into INPUT's 70 fF at ss_cold through the stack of two PMOS
 XMIP1 ip1 OPENL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIP2 INPUT HOLDB ip1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMIN1 INPUT HOLDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -111,7 +111,7 @@ XMNP4 neg_n decision_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 * Complementary drivers for the transmission gates
 * Each complement is one inverter on its true line, so the two edges are one stage apart.
 * SUM and SUMB carry the CI and 2CF top-plate gates of both sides, about 180 fF and 120 fF with the
-* route. 1.5u/3u and 1u/2u keep both edges near 0.4 ns at ss_cold, so SUM opens well inside
+* route. 1.5u/3u and 1u/2u keep both edges under 0.4 ns at ss_cold, so SUM opens well inside
 * the 1 ns early lead of INTEGE.
 XMDSN0 SUM sum_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMDSP0 SUM sum_n VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
