@@ -139,6 +139,95 @@ source points, which agrees with the 11 % that plain clocks saved. The cost ther
 number of devices that are evaluated at every point, and not the step limit, as the 10 ns trial below
 also showed.
 
+DAC in transistors
+------------------
+
+The two DACs built from kit standard cells held 312 of the loop's 701 transistors, and the modulator
+bench spends about 92 % of its CPU time evaluating devices. Each DAC is now a subcircuit of 94
+transistors, so the loop has 577. Each of its four latches (decision, OPEN, KICK and CLR) is a clocked
+inverter into the storage node, an output inverter and a clocked feedback inverter, transparent while
+the path holds. The cell takes the holding phase's complement on the port HOLDB (p1b for path A, p2b
+for path B), and both polarities of every latch feed the select logic. Each select is one complex gate
+and an inverter, except INPUT, which a NOR drives directly, and each complement is one inverter on its
+true line.
+
+The new cell was compared with the standard-cell DAC in a deck that drove both on copies of the switch
+gates, over every combination of OPEN, KICK and CLR with both decisions, at ss_cold and ff_hot (runs
+outside CI). All twelve selects agreed at the end of every phase, and a decision that changed 15 ns
+before INTEG fell did not move POS, NEG, MID or SUM. Every select edge is under 0.5 ns at ss_cold. The
+selects switch 0.1 to 0.4 ns later than before and their complements up to 0.7 ns later, which keeps
+the order of the edges.
+
+.. list-table:: CPU seconds of one ngspice thread for 4 us of the modulator deck (schematic core, no wiring)
+   :header-rows: 1
+
+   * - Corner
+     - Standard-cell DAC
+     - Transistor DAC
+   * - tt
+     - 102.6
+     - 78.3
+   * - ss_cold
+     - 110.6
+     - 86.0
+   * - ff_hot
+     - 98.2
+     - 75.3
+
+The number of time points did not change (about 6200 accepted and 1240 rejected at each corner), and
+the 12 decisions of those runs were identical. In a 12 us run at tt the 43 decisions were identical and
+every update met v[k] = -v[k-1] - x[k] + vfs y[k-1] within 3.4 mV. Each DAC draws 0.85 uA at tt in place
+of 1.14 uA. With the new DAC the ``ring`` bench gives r = 0.998576 / 0.998578 at tt, 0.998773 /
+0.998775 at ss_cold and 0.997609 / 0.997603 at ff_hot, the ``loop`` bench a peak state of 0.400 V and
+means of -0.6 and -0.4, and the ``testmode`` bench 64 of 64 at tt (``signoff sim``, schematic core, no
+wiring).
+
+Comparator bench load
+---------------------
+
+The comparator bench loaded Q with the DAC latch alone and QB with 10 fF. It now loads Q as the loop
+does, with 30 fF of route, the DAC's decision latch, the output buffer with 20 fF on its pin and the
+sequencer's flip-flop, and leaves QB unloaded. The delay at 1 mV beyond the offset went from 0.43,
+0.90 and 0.26 ns to 0.54, 1.08 and 0.34 ns at tt, ss_cold and ff_hot, and the old DAC under the new
+load gives the same figures, so the change comes from the load. The offset sigma of 30 samples is
+4.26 mV (4.29 mV before). At the crossings the delay is 0.36 to 1.06 ns, against 0.27 to 0.89 ns
+before. The rows keep a margin of about nine times, so the output devices keep their sizes.
+
+Clock generator bench load
+--------------------------
+
+The clock generator's testbench loaded every phase line with 150 fF. It now loads each line with copies
+of what it drives in the loop: the switch transistors with their channels on VCM, the DAC and sequencer
+inputs as inv_1-sized gates, and 50 fF of route. P1 and P2 each carry 25.7 um2 of gate, P1B and P2B
+14.6 um2, P1E and P2E 15.2 um2, and P1EB and P2EB 9 um2. The new DAC's inputs on P1 (eight latch clock
+gates and the MID gate of DAC A, the INTEG gates of DAC B) are about the size of the nine inv_1 inputs
+counted. The clock rows moved by less than 0.1 ns and the slowest edge went from 0.39 to 0.49 ns at
+ss_cold, so the drivers keep their sizes.
+
+.. list-table:: Clock rows with the loop's loads, before and after (``signoff sim clockgen``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - shortest gap between the phases (ns)
+     - 5.365 / 5.323
+     - 7.564 / 7.486
+     - 4.231 / 4.199
+   * - longest gap (ns)
+     - 7.166 / 7.131
+     - 7.599 / 7.522
+     - 7.751 / 7.709
+   * - early lead (ns)
+     - 2.837 / 2.893
+     - 3.773 / 3.847
+     - 2.276 / 2.324
+   * - skew (ps)
+     - 0 / 0
+     - 0 / 5
+     - 0 / 0
+
 OTA common-mode margin
 ----------------------
 
