@@ -185,3 +185,45 @@ and the run that covers each:
        See the design notes, section on the pole radius.
      - ``ring`` bench at every corner (0.99856, 0.99880 and 0.99753 at tt, ss_cold and ff_hot);
        ``core`` bench of ``signoff/resonator.toml`` on the drawn core.
+
+Review of the simulation cost and the block benches
+---------------------------------------------------
+
+A clean-clone CI run took 106 minutes, and a reading of the benches against the loop found these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 21
+     - The clock generator's bench put 150 fF on each phase line, while P1 drives about 0.35 to 0.4 pF
+       in the loop. The comparator's bench loaded Q with the DAC latch alone and QB with 10 fF. The OTA's
+       bench left out the comparator on its outputs. Each block was measured lighter than the loop
+       loads it.
+     - serious
+     - Each bench now loads its block with copies of the devices and routes that it drives in the loop.
+       The clock and comparator rows moved but keep their margins, and the drivers keep their sizes.
+     - ``clockgen``, ``comparator`` and ``ota`` benches at every corner; the design notes give each
+       figure before and after.
+   * - 22
+     - The two DACs built from kit cells held 312 of the loop's 701 transistors, of which 108 in latches
+       that never switch in normal operation, and the cost of every whole-circuit bench follows the
+       device count.
+     - serious
+     - Each DAC is a transistor subcircuit of 94 devices with the same function and edge order, so the
+       loop has 577. The modulator deck's truncation tolerance went from 7 to 15 after a comparison of
+       the sampled states. The cause of the stops at the clock edges is not found after four attempts,
+       so the dense clock points stay.
+     - 4 us runs of the modulator deck at every corner before and after (design notes, DAC in
+       transistors); the CI run's CPU table; ``signoff/pending`` row ``ci_time``.
+   * - 23
+     - The core's schematic carries no wire loads, so the whole-circuit figures labelled "schematic,
+       transistors with estimated wire loads" overstated what was simulated.
+     - minor
+     - The README and the datasheet label those figures "schematic core, no wiring".
+     - README and datasheet tables.
