@@ -388,6 +388,7 @@ if failures = 0
   echo "active_ua = $&active_ua"
   echo "idle_ua = $&idle_ua"
 end
+rusage time
 .endc
 
 .end

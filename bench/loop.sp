@@ -79,6 +79,7 @@ Xseqclock p1_load P1 VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 run
+rusage time
 
 * Sample every update of both runs
 * Path A updates in phi2 of period p and its decision is read before CK1 falls in period p+1.

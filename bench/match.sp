@@ -79,6 +79,7 @@ Xseqclock p1_load P1 VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 run
+rusage time
 
 * Sample the input at the end of path A's holding phase and each state at the end of its integration
 let xin = vector(2)

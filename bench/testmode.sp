@@ -16,6 +16,7 @@ mesring test mode
 .control
 set num_threads=1
 run
+rusage time
 
 * Read the three pins just before every CK1 falling edge, as the tester does
 * The vectors must not be named after the nodes, or v(tvalid) would read the vector.
