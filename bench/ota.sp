@@ -48,6 +48,7 @@ Vinput input_src 0 dc {lhold} PULSE({clocked*vdd+(1-clocked)*lhold} {(1-clocked)
 Vinputb inputb_src 0 dc {(vdd-lhold)} PULSE({(1-clocked)*(vdd-lhold)} {clocked*vdd+(1-clocked)*(vdd-lhold)} {tck/2-5n} {tedge} {tedge} {tck/2+9n} {tck})
 Vmid mid_src 0 dc {linteg} PULSE({(1-clocked)*linteg} {clocked*vdd+(1-clocked)*linteg} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
 Vmidb midb_src 0 dc {(vdd-linteg)} PULSE({clocked*vdd+(1-clocked)*(vdd-linteg)} {(1-clocked)*(vdd-linteg)} {tck/2+5n} {tedge} {tedge} {tck/2-11n} {tck})
+Vsta sta_src 0 dc {(vdd-linteg)} PULSE({clocked*vdd+(1-clocked)*(vdd-linteg)} {(1-clocked)*(vdd-linteg)} {tck/2+5.5n} {tedge} {tedge} {tck/2-11n} {tck})
 Vreset reset_src 0 dc {vdd*clear}
 Vresetb resetb_src 0 dc {vdd*(1-clear)}
 Vpos pos_src 0 dc 0
@@ -67,6 +68,7 @@ Rinputb inputb_src inputb 50
 Rmid mid_src mid 50
 Rmidb midb_src midb 50
 Rpos pos_src pos 50
+Rsta sta_src sta 50
 Rposb posb_src posb 50
 
 * Amplifier under test, opened at its outputs
@@ -188,6 +190,23 @@ XW2 sumn 0 cparasitic c=10f
 XW3 outp 0 cparasitic c=20f
 XW4 outn 0 cparasitic c=20f
 
+* Comparator A and its routes
+* Each output carries 20 fF of route to the comparator and the decision 30 fF to the DAC, as in
+* the loop. The strobe follows the loop's, the complement of phi2 three gates late, so the comparator is
+* latched in the holding and clear states and precharged in the integrating state.
+XWO0 outp 0 cparasitic c=20f
+XWO1 outn 0 cparasitic c=20f
+Xcompa vdd 0 outp outn sta decision decisionb comparator
+XWD decision 0 cparasitic c=30f
+
+* Decide the latch for the operating point
+* Source stepping ramps the balanced latch symmetrically and leaves it metastable, with its
+* nodes near 0.67 V at ff_hot, a state that the loop never holds. While strobed, 1 MOhm pulls
+* one side towards ground, and once decided that side sits at ground and the resistor carries
+* no current. Precharged, and in the transient from 2 ns on, the source follows the node.
+Blatch latch_dc 0 V=v(follow)>0.5 ? v(xcompa.op) : v(xcompa.op)*(1-v(sta)/{vdd})
+Rlatch latch_dc xcompa.op {big}
+
 * Path B's OTA loads the other bias output
 * It holds in phi2 and sits in unity feedback with 2 pF on each output, DC paths as above.
 Xotab vdd 0 binp binn bop bon vcm ibb p2 p2b p1 p1b ota
@@ -307,6 +326,21 @@ foreach state 1 2 3
     set failures = ( $failures common_mode )
   end
 
+  * Check the comparator's latch, decided when strobed and precharged when not
+  let latch_split = abs(v(xcompa.op) - v(xcompa.on))
+  let latch_floor = v(vdd) - 0.1
+  if $state = 2
+    if v(xcompa.op) < latch_floor | v(xcompa.on) < latch_floor
+      echo "ota: state $state leaves the comparator's latch off its precharge"
+      set failures = ( $failures comparator_latch )
+    end
+  else
+    if latch_split < v(vdd)/2
+      echo "ota: state $state leaves the comparator's latch undecided"
+      set failures = ( $failures comparator_latch )
+    end
+  end
+
   * Differential loop, voltage then current injection
   * The phase is referred to 0 deg at 10 Hz for negative feedback. A loop that starts near
   * 180 deg feeds back positively and is referred to -180 deg, so its margin comes out negative.
@@ -401,6 +435,10 @@ foreach side 0.2 -0.2
   if abs(out_diff - 2*$side) > 20m | abs(out_cm - v(vcm)) > 20m | abs(sum_cm - v(vcm)) > 20m
     echo "ota: the swing of $side V a side is off: $&out_diff V differential, $&out_cm V common mode"
     set failures = ( $failures swing )
+  end
+  if abs(v(xcompa.op) - v(xcompa.on)) < v(vdd)/2
+    echo "ota: the swing of $side V a side leaves the comparator's latch undecided"
+    set failures = ( $failures comparator_latch )
   end
   alterparam dmv = 1
   reset

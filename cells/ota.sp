@@ -81,8 +81,9 @@ XM5N OUTN v1n VDD VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u 
 XM6N OUTN ngn VSS VSS sg13_lv_nmos w=20u l=0.25u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * compensation through the cascode sources
-* 0.40 pF into the cascode source: no right-half-plane zero, 60 degrees with CF shorted at
-* ff_hot, and the integrating loop still crosses near 8 MHz for settling
+* 0.40 pF into the cascode source: no right-half-plane zero, 62 degrees with CF shorted at
+* ff_hot with the comparator and its route on the outputs, and the integrating loop still
+* crosses near 8 MHz, at 89 degrees, for settling
 XCCP xp OUTP cap_cmim w=16.3u l=16.3u
 XCCN xn OUTN cap_cmim w=16.3u l=16.3u
 
