@@ -11,7 +11,10 @@ mesring test mode
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .save v(VDD) v(CK1) v(TVALID) v(TDOA) v(TDOB)
-.tran 1n 26u
+* Step limit of 5 ns, as in the modulator and ring benches: every corner still reads all 64 decisions.
+* The clock edges' points and the truncation error set most steps (about 51500 accepted in 26 us), so
+* the limit alone buys little time.
+.tran 5n 26u
 
 .control
 set num_threads=1
