@@ -11,14 +11,17 @@ mesring start-up from a supply ramp
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .save v(VDD) v(VCM) v(xdut.xloop.outap) v(xdut.xloop.outan) v(xdut.xloop.outbp) v(xdut.xloop.outbn)
-.tran 1n 13u
+* Keep the 1 ns step: with 5 ns the sampled common modes moved by up to 5 mV on the extracted core.
+* Stop 2 us, four updates of each path, past the row's 8 us, so that the record shows the common modes
+* staying in the band after the limit.
+.tran 1n 11.25u
 
 .control
 set num_threads=1
 run
 
 * Sample both common modes near the end of every phase
-let count = 46
+let count = 41
 let instant = vector(count)
 let supply = vector(count)
 let vcm_pin = vector(count)
