@@ -19,6 +19,7 @@ mesring start-up from a supply ramp
 .control
 set num_threads=1
 run
+rusage time
 
 * Sample both common modes near the end of every phase
 let count = 41
