@@ -25,7 +25,7 @@ set frequency 1.00390625e6
 set amplitude [expr {$env(SIGNOFF_VFS) / 2.0}]
 
 # Simulate the blocks at this corner
-# The ring deck runs 12 free-ringing updates instead of its own 32, which halves its time. A pure
+# The ring deck runs 12 free-ringing updates instead of its own 16. A pure
 # decay fits the same radius from either count, and at ff_hot the 32-update deck took 27 minutes of
 # CPU time on a loaded machine.
 puts "model: block benches at $env(SIGNOFF_CORNER) in $folder"
