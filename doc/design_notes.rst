@@ -228,6 +228,66 @@ ss_cold, so the drivers keep their sizes.
      - 0 / 5
      - 0 / 0
 
+OTA under the comparator load
+-----------------------------
+
+The OTA testbench now carries comparator A on the outputs, strobed as in the loop, with 20 fF of route
+on each output and 30 fF on the decision. The comparator is latched in the holding and clear states and
+precharged in the integrating state. In the first ff_hot run, source stepping left the balanced latch
+metastable with both latch nodes at 0.67 V, a state that the loop never holds, and a .nodeset did not
+survive source stepping. A 1 MOhm fixture now pulls one latch node towards ground while the comparator
+is strobed, and carries 19 pA once the latch has decided. The bench refuses its figures if the latch is
+undecided or off its precharge.
+
+The load cost 0.4 to 0.55 degrees of differential margin and 0.1 to 0.2 degrees of common-mode margin,
+and the DC gain did not move. The worst case is the clear state at ff_hot, which went from 62.5 to
+61.9 degrees, so the compensation is unchanged (``signoff sim ota`` at each corner, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential margin, holding / integrating / clear (deg)
+     - Common-mode margin (deg)
+     - DC gain (dB)
+   * - tt
+     - 69.7 / 90.1 / 66.5 (was 70.1 / 90.1 / 66.9)
+     - 92.5 (92.7)
+     - 78.6
+   * - ss_cold
+     - 73.7 / 94.1 / 71.4 (74.0 / 94.1 / 71.7)
+     - 93.3 (93.4)
+     - 81.4
+   * - ff_hot
+     - 65.8 / 88.6 / 61.9 (66.3 / 88.7 / 62.5)
+     - 91.4 (91.5)
+     - 71.1
+
+With the common-mode sense swapped by the planted fault, the bench refuses at tt because every state is
+off its common mode, so the row ``ota_cm_phase_margin`` fails.
+
+Lengths and steps of the whole-circuit decks
+--------------------------------------------
+
+With a 5 ns step limit the test-mode bench read all 64 decisions at tt, ss_cold and ff_hot with the
+standard-cell DAC, in 1863, 1777 and 1754 s of CPU with about 51,500 accepted and 12,000 rejected time
+points in 26 us. The mean accepted step of 0.5 ns shows that the clock edges set the step, not the
+limit, so the saving against the 1 ns deck is small and was not measured on a quiet machine.
+
+The start-up bench now stops at 11.25 us, four updates of each path after the row's 8 us, in place of
+13 us. Its samples are identical to the first 41 of the 13 us run, the common modes settle within
+1.25 us and stay within 5.6 mV of VCM to the end, and the settling time is unchanged (0.75, 1.0 and
+1.25 us at tt, ss_cold and ff_hot). Its CPU time fell from 949, 885 and 966 s to 795, 791 and 766 s.
+The bench keeps its 1 ns step, because a 5 ns step moved the sampled common modes by up to 5 mV on the
+extracted core.
+
+The ring bench now rings for 16 updates of each path in place of 32, so its deck runs 13 us in place
+of 21. With the transistor DAC the two lengths gave r = 0.99853 / 0.99853 against 0.998576 / 0.998578
+at tt, 0.99876 / 0.99876 against 0.998773 / 0.998775 at ss_cold and 0.99760 / 0.99759 against
+0.997609 / 0.997603 at ff_hot, and centre errors under 2e-4 % (``signoff sim ring`` at each corner,
+schematic core, no wiring). The fit moves by at most 5e-5, against 0.24 % of margin to the row at
+ff_hot. The ring fault reruns this deck at every corner, so the faults group gains as much.
+
 OTA common-mode margin
 ----------------------
 
