@@ -1,7 +1,7 @@
 # Modulator bench
 
 set root [pwd]
-foreach name {numbers wrdata demod stream supply meter ring blocks model} {
+foreach name {numbers wrdata demod stream supply meter ring blocks model cost} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -212,14 +212,9 @@ puts "modulator: ngspice took $elapsed s"
 set handle [open $loopLog r]
 set loopText [read $handle]
 close $handle
-set cost {}
-foreach {name label} {analysis_s {Total analysis time \(seconds\)} points {Transient timepoints}
-                      rejected {Rejected timepoints}} {
-    if {![regexp -line "^$label = (\\S+)" $loopText -> value]} {
-        puts stderr "modulator: the loop deck's log has no line '$label'"
-        exit 1
-    }
-    dict set cost $name $value
+if {[catch {cost::read $loopText} cost]} {
+    puts stderr "modulator: $cost"
+    exit 1
 }
 
 # Build the stream
