@@ -182,6 +182,15 @@ of 1.14 uA. With the new DAC the ``ring`` bench gives r = 0.998576 / 0.998578 at
 means of -0.6 and -0.4, and the ``testmode`` bench 64 of 64 at tt (``signoff sim``, schematic core, no
 wiring).
 
+The truncation tolerance of the modulator deck (trtol, 7 by default) was tried at 15 on 4 us of the
+deck with the transistor DAC. It cut the CPU time from 87.2 to 73.1 s at tt, 80.9 to 68.2 s at ss_cold
+and 74.1 to 65.8 s at ff_hot, with 16 % fewer time points. In 12 us runs at tt and ss_cold the
+decisions were identical, and the sampled states differed by at most 31 uV and 7 uV from the seventh
+sample on, but by up to 366 uV and 171 uV in the first six samples after the supply ramp, while the
+common modes settle. That breaks the rule that a change of simulator settings keeps the sampled states
+within 50 uV, so the deck keeps the default. With the DAC alone the modulator bench costs about 23 %
+less, short of the cut of a third that CI's time needs.
+
 Comparator bench load
 ---------------------
 

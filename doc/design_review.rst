@@ -216,9 +216,10 @@ A clean-clone CI run took 106 minutes, and a reading of the benches against the 
        device count.
      - serious
      - Each DAC is a transistor subcircuit of 94 devices with the same function and edge order, so the
-       loop has 577. The modulator deck's truncation tolerance went from 7 to 15 after a comparison of
-       the sampled states. The cause of the stops at the clock edges is not found after four attempts,
-       so the dense clock points stay.
+       loop has 577, and the modulator deck costs about 23 % less. A truncation tolerance of 15 would
+       save 11 to 16 % more but moved the sampled states by up to 0.37 mV after the supply ramp, so it
+       was not taken. The cause of the stops at the clock edges is not found after four attempts, so
+       the dense clock points stay. The cut of a third is not reached.
      - 4 us runs of the modulator deck at every corner before and after (design notes, DAC in
        transistors); the CI run's CPU table; ``signoff/pending`` row ``ci_time``.
    * - 23
