@@ -86,8 +86,9 @@ that everything that failed stands in `signoff/pending`.
     make deps check    # install, build, run the tests and the whole sign-off
 
 `make main` prints the demodulated magnitude, its error against the sampled input and the supply power
-at typical. It takes about 70 minutes, with a second core busy for its first ten minutes while the
-model's block benches run. `make check` runs the Tcl tests in `tests/` and then
+at typical. It takes about an hour on one core, with a second core busy for its first ten minutes while
+the model's block benches run. The bench writes a line to its log (`command.log` in the run folder)
+for every 10 us of simulated time. `make check` runs the Tcl tests in `tests/` and then
 `signoff run` on every configuration in `signoff/`, which simulates every bench at the three corners.
 
 Runs outside CI:
