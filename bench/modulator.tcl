@@ -34,6 +34,7 @@ set amplitude [expr {$vfs / 2.0}]
 # arrive while the rest goes to the log.
 proc start {deck log} {
     set run [open |[list ngspice -b $deck 2>@1] r]
+    unset -nocomplain ::ended($run)
     fconfigure $run -blocking 0 -buffering line
     set handle [open $log w]
     fileevent $run readable [list copy $run $handle]
@@ -61,6 +62,7 @@ proc finish {run deck log} {
     if {![info exists ::ended($run)]} {
         vwait ::ended($run)
     }
+    unset ::ended($run)
     fconfigure $run -blocking 1
     if {[catch {close $run} message]} {
         puts stderr "modulator: ngspice failed on [file tail $deck]: $message"
@@ -209,10 +211,7 @@ set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 puts "modulator: ngspice took $elapsed s"
 
 # Read the loop deck's own account of its cost
-set handle [open $loopLog r]
-set loopText [read $handle]
-close $handle
-if {[catch {cost::read $loopText} cost]} {
+if {[catch {cost::read [blocks::slurp $loopLog]} cost]} {
     puts stderr "modulator: $cost"
     exit 1
 }
