@@ -195,16 +195,16 @@ Rows of the specification:
      - schematic core, no wiring
    * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
      - at least 48 dB
-     - 54.1 dB
+     - 54.2 dB
      - 53.4 dB
-     - 55.7 dB
+     - 55.9 dB
      - model
      - model, parameters from the schematic
    * - SNDR, stretch (sndr_stretch)
      - at least 52 dB
-     - 54.1 dB
+     - 54.2 dB
      - 53.4 dB
-     - 55.7 dB
+     - 55.9 dB
      - model
      - model, parameters from the schematic
    * - Model against transistors, demodulated magnitude (model_agreement)
@@ -216,16 +216,16 @@ Rows of the specification:
      - model and schematic core, no wiring
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
      - 0.995 to 1.005
-     - 0.99856 / 0.99857
-     - 0.99878 / 0.99878
-     - 0.99755 / 0.99754
+     - 0.99853 / 0.99853
+     - 0.99876 / 0.99876
+     - 0.99760 / 0.99759
      - ring
      - schematic core, no wiring
    * - Ringing centre, distance from fs/4 (ring_centre)
      - 1 %
-     - 0.00003 %
-     - 0.00003 %
-     - 0.00007 %
+     - 0.00004 %
+     - 0.00004 %
+     - 0.00019 %
      - ring
      - schematic core, no wiring
    * - Pole radius error abs(r - 1) of the drawn core, worse path (core_pole_radius)
@@ -244,16 +244,16 @@ Rows of the specification:
      - schematic
    * - OTA differential phase margin, worst of the holding, integrating and clear states (ota_phase_margin)
      - at least 60 deg
-     - 66.86 deg
-     - 71.68 deg
-     - 62.47 deg
+     - 66.45 deg
+     - 71.39 deg
+     - 61.92 deg
      - ota
      - schematic
    * - OTA common-mode phase margin (ota_cm_phase_margin)
      - at least 60 deg
-     - 92.67 deg
-     - 93.39 deg
-     - 91.54 deg
+     - 92.54 deg
+     - 93.29 deg
+     - 91.37 deg
      - ota
      - schematic
    * - Start-up, both output common modes within 20 mV of VCM (start_up)
@@ -362,44 +362,44 @@ Rows of the design:
      - schematic core, no wiring
    * - Comparator delay, 1 mV beyond the offset (comparator_delay, comparator_delay_typical)
      - 10 ns, 5 ns at tt
-     - 0.427 ns
-     - 0.895 ns
-     - 0.263 ns
+     - 0.539 ns
+     - 1.076 ns
+     - 0.340 ns
      - comparator
      - schematic
    * - Comparator offset sigma, 30 samples (comparator_offset_sigma)
      - 5 mV
-     - 4.29 mV
+     - 4.26 mV
      -
      -
      - comparator
      - schematic
    * - Shortest gap between phi1 and phi2, CK gaps of 0 to 10 ns (clock_nonoverlap)
      - at least 3 ns
-     - 5.36 ns
-     - 7.56 ns
-     - 4.23 ns
+     - 5.32 ns
+     - 7.49 ns
+     - 4.20 ns
      - clockgen
      - schematic
    * - Longest gap between phi1 and phi2 (clock_nonoverlap_max)
      - 12 ns
-     - 7.17 ns
-     - 7.60 ns
-     - 7.75 ns
+     - 7.13 ns
+     - 7.52 ns
+     - 7.71 ns
      - clockgen
      - schematic
    * - Lead of each early phase over its late phase (clock_early_lead)
      - at least 1 ns
-     - 2.83 ns
-     - 3.77 ns
-     - 2.27 ns
+     - 2.89 ns
+     - 3.85 ns
+     - 2.32 ns
      - clockgen
      - schematic
    * - Skew between the two sampling instants (clock_skew)
      - 50 ps
-     - 1 ps
      - 0 ps
-     - 2 ps
+     - 5 ps
+     - 0 ps
      - clockgen
      - schematic
 
@@ -568,9 +568,9 @@ benches on the schematic).
      - 71.06 dB
      - ota bench
    * - Pole radius, path A / path B (radius_a, radius_b)
-     - 0.99853 / 0.99853
-     - 0.99876 / 0.99876
-     - 0.99758 / 0.99757
+     - 0.99849 / 0.99850
+     - 0.99874 / 0.99875
+     - 0.99759 / 0.99757
      - ring bench, 12 updates
    * - Path gain mismatch (mismatch_pct)
      - 0.5 %
@@ -578,24 +578,24 @@ benches on the schematic).
      - 0.5 %
      - specification's limit
    * - Comparator offset (offset_mv)
-     - 0.249 mV
-     - -0.0005 mV
-     - 0.250 mV
+     - -0.249 mV
+     - 0.002 mV
+     - -0.249 mV
      - comparator bench
    * - Comparator delay (delay_ns)
-     - 0.427 ns
-     - 0.895 ns
-     - 0.263 ns
+     - 0.539 ns
+     - 1.076 ns
+     - 0.340 ns
      - comparator bench
    * - Thermal noise at the output, estimate (noise_uv)
-     - 524 uV
-     - 467 uV
-     - 595 uV
+     - 522 uV
+     - 465 uV
+     - 593 uV
      - ota bench .noise and kT/C
    * - of which the OTA and switches, estimate
-     - 499 uV
-     - 444 uV
-     - 569 uV
+     - 498 uV
+     - 442 uV
+     - 567 uV
      - ota bench .noise
    * - of which sampled kT/C, estimate
      - 158 uV
@@ -614,7 +614,7 @@ Plots
 ``make plots`` redraws the plots below with ``scripts/plots.tcl``, from the runs of the last sign-off
 in ``build/signoff`` or from run folders that you give it. The plots below were drawn from the model,
 ring and OTA run folders of the last CI run (the circuit of this datasheet, schematic core), with the model's
-typical parameters from that run (pole radius 0.99856).
+typical parameters from that run (pole radius 0.99849).
 
 .. figure:: model_spectrum.png
 

@@ -33,21 +33,21 @@ stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it wit
 | Demodulated I and Q, worse component error | 0.5 dB | 0.130 dB | 0.280 dB | 0.093 dB | modulator, schematic core, no wiring |
 | Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.6 uW | 117.2 uW | 192.2 uW | modulator, schematic core, no wiring |
 | Model against transistors, demodulated magnitude | 0.3 dB | 0.009 dB | 0.016 dB | 0.015 dB | modulator, model and schematic core, no wiring |
-| SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.1 dB | 53.4 dB | 55.7 dB | model |
-| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99856 / 0.99857 | 0.99878 / 0.99878 | 0.99755 / 0.99754 | ring, schematic core, no wiring |
+| SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.2 dB | 53.4 dB | 55.9 dB | model |
+| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99853 / 0.99853 | 0.99876 / 0.99876 | 0.99760 / 0.99759 | ring, schematic core, no wiring |
 | Pole radius error of the drawn core alone, worse path | 0.5 % | 0.214 % | 0.196 % | 0.362 % | core, extracted |
-| Ringing centre, distance from fs/4 | 1 % | 0.00003 % | 0.00003 % | 0.00007 % | ring, schematic core, no wiring |
+| Ringing centre, distance from fs/4 | 1 % | 0.00004 % | 0.00004 % | 0.00019 % | ring, schematic core, no wiring |
 | OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
-| OTA differential phase margin, worst state | 60 deg | 66.9 deg | 71.7 deg | 62.5 deg | ota, schematic |
-| OTA common-mode phase margin | 60 deg | 92.7 deg | 93.4 deg | 91.5 deg | ota, schematic |
+| OTA differential phase margin, worst state | 60 deg | 66.5 deg | 71.4 deg | 61.9 deg | ota, schematic |
+| OTA common-mode phase margin | 60 deg | 92.5 deg | 93.3 deg | 91.4 deg | ota, schematic |
 | Start-up, common modes within 20 mV of VCM | 8 us | 0.75 us | 1 us | 1.25 us | startup, schematic core, no wiring |
 | Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | 0.5 % | -0.159 to +0.155 % | | | match, schematic core, no wiring |
 | Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.6, -0.4 | | | loop, schematic core, no wiring |
 | Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, schematic core, no wiring |
-| Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.43 ns | 0.90 ns | 0.26 ns | comparator, schematic |
-| Comparator offset sigma, 30 samples | 5 mV | 4.29 mV | | | comparator, schematic |
-| Clock non-overlap, least / most | 3 ns / 12 ns | 5.36 / 7.17 ns | 7.56 / 7.60 ns | 4.23 / 7.75 ns | clockgen, schematic |
-| Early phase lead / sampling skew | 1 ns / 50 ps | 2.84 ns / 0 ps | 3.77 ns / 0 ps | 2.28 ns / 0 ps | clockgen, schematic |
+| Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.54 ns | 1.08 ns | 0.34 ns | comparator, schematic |
+| Comparator offset sigma, 30 samples | 5 mV | 4.26 mV | | | comparator, schematic |
+| Clock non-overlap, least / most | 3 ns / 12 ns | 5.32 / 7.13 ns | 7.49 / 7.52 ns | 4.20 / 7.71 ns | clockgen, schematic |
+| Early phase lead / sampling skew | 1 ns / 50 ps | 2.89 ns / 0 ps | 3.85 ns / 5 ps | 2.32 ns / 0 ps | clockgen, schematic |
 | Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
 | Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 198.5 ns, 0.19 ns | | | flow, stock OpenROAD flow |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 55 cells | | | `make build` (Yosys) |
