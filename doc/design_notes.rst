@@ -354,11 +354,14 @@ holds the level-shift node, so its gain reads about 2.5 dB above what the clocke
 Run times
 ---------
 
-CPU seconds of one ngspice thread per run, schematic, with eight to ten runs sharing the machine's eight
-cores. The modulator bench's limit of 115 minutes leaves about 50 % over the 76 minutes of CPU a corner
-of the last CI run, but CI as a whole must end within 100 minutes, which the last run missed (see below).
+The table gives each bench's CPU time in the clean-clone CI run of commit 4b01dd0 (``.ci/run`` with
+an empty HOME and a read-only copy of the shared folder beside the clone, eight cores). Each figure is
+ngspice's own analysis time from the run's log, summed over the decks of the run, with eight to
+fourteen runs sharing the eight cores, which inflates CPU time against a quiet machine. In that run the
+modulator bench stopped after its loop deck had finished, in the short run of the idle sequencer (see
+Channel names of the modulator bench), so its loop figure is complete but it printed no rows.
 
-.. list-table::
+.. list-table:: CPU seconds per corner, schematic core, no wiring
    :header-rows: 1
 
    * - Bench
@@ -366,38 +369,69 @@ of the last CI run, but CI as a whole must end within 100 minutes, which the las
      - tt
      - ss_cold
      - ff_hot
-   * - modulator (loop without the sequencer, 1 ns step)
-     - 137 us
-     - 4989 s
-     - 5034 s
-     - 4805 s
+   * - modulator, loop deck (315,000 time points a corner, 18 % rejected)
+     - 138 us
+     - 3649
+     - 3665
+     - 3625
+   * - modulator, with the model's block benches beside the loop
+     -
+     - 3980
+     - 4013
+     - 3985
+   * - testmode (whole top cell with the sequencer, 5 ns step limit)
+     - 26 us
+     - 1646
+     - 1656
+     - 1671
    * - startup (whole top cell)
+     - 11.25 us
+     - 674
+     - 694
+     - 688
+   * - ring (16 updates of each path)
      - 13 us
-     - about 1200 s
-     - about 1200 s
-     - about 1200 s
-   * - ring
-     - 21 us
-     - about 650 s
-     - about 690 s
-     - about 650 s
-   * - match, one mismatch sample
-     - 4.5 us
-     - 130 to 190 s
+     - 500
+     - 519
+     - 321
+   * - model (block benches; the model itself takes seconds)
      -
-     -
+     - 368
+     - 343
+     - 360
    * - loop
      - 14 us
-     - 390 to 470 s
+     - 413
      -
      -
-   * - ota
-     - .op, .ac and a clocked settling run
-     - 83 to 111 s
-     - 115 s
-     - 83 s
+   * - match, 30 samples (108 s each on average)
+     - 4.5 us each
+     - 3248
+     -
+     -
+   * - comparator, 30 samples (7 s each, last analysis only)
+     -
+     - 202
+     -
+     -
+   * - clockgen
+     -
+     - 86
+     - 80
+     - 76
 
-In the last clean-clone CI run, with the 5 ns step and the model's block benches beside the loop, the
+The faults group took 768 s of wall time after the spec group: the ring fault's deck 780 s and the
+model fault's block benches 736 s of CPU, each stopping at its first corner, which fails its row. The
+whole ``.ci/run`` took 74.7 minutes of wall time and 29,600 s (492 minutes) of CPU, against 106 minutes
+and 687 minutes of CPU before the transistor DAC, the shorter ring and start-up decks and the loaded
+benches. The modulator's loop deck took 61 minutes of CPU a corner against 72 before, 15 % less in this
+loaded run against the 23 % of the quiet 4 us runs, and it alone sets the spec group's length, so CI
+misses its 60 minutes and the specification's aim of 30 (``signoff/pending``, row ``ci_time``).
+
+Earlier runs
+~~~~~~~~~~~~
+
+In an earlier clean-clone CI run, with the 5 ns step and the model's block benches beside the loop, the
 modulator bench took 65 to 66 minutes of CPU per corner, the spec group of ``signoff/mesring.toml`` 75
 minutes and its faults group 23.5 minutes after it, 98.7 minutes for the whole run. That is at the edge
 of the 100-minute budget, and the faults that rerun the ring and model benches are where time can be won.
@@ -438,6 +472,17 @@ machine, so the bench now has 60 minutes. They then failed their measures becaus
 ``tvalid``, ``tdoa`` and ``tdob`` shadowed the nodes of the same names, the trap already met in the
 loop bench. The vectors were renamed. The bench then read 64 of 64 decisions at each corner, in 30 to 45
 minutes of wall time per run with ten runs on the machine, so its limit is now 90 minutes.
+
+Channel names of the modulator bench
+------------------------------------
+
+The modulator bench reads ngspice's output through a pipe, so that it can show the loop deck's
+progress, and waits for a flag that the pipe's reader sets at its end. The first CI run with this code
+stopped at every corner after the loop deck had finished, with 'child killed: write on pipe with no
+readers' from the short run of the idle sequencer. Tcl had given the second pipe the channel name of the
+first, whose flag was still set, so the bench closed the second pipe at once. Each flag is now cleared
+when the pipe is opened and when it is read, and a test script that runs three decks in a row through
+the same procedures passes.
 
 Clock gaps
 ----------
