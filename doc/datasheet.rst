@@ -188,9 +188,9 @@ Rows of the specification:
      - Source
    * - Demodulated magnitude error, -6 dBFS at 1.00390625 MHz, 512 samples after 32 (demod_error_typical, demod_error)
      - 0.2 dB at tt, 0.5 dB at every corner
-     - 0.001 dB
-     - 0.022 dB
-     - 0.008 dB
+     - 0.012 dB
+     - 0.020 dB
+     - 0.002 dB
      - modulator
      - schematic core, no wiring
    * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
@@ -209,9 +209,9 @@ Rows of the specification:
      - model, parameters from the schematic
    * - Model against transistors, demodulated magnitude (model_agreement)
      - 0.3 dB
-     - 0.009 dB
-     - 0.016 dB
-     - 0.015 dB
+     - 0.022 dB
+     - 0.014 dB
+     - 0.018 dB
      - modulator
      - model and schematic core, no wiring
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
@@ -279,14 +279,14 @@ Rows of the specification:
      - schematic core, no wiring
    * - Supply power, clock generator and sequencer included (power)
      - 220 uW at tt
-     - 151.6 uW
-     - 117.2 uW
-     - 192.2 uW
+     - 150.9 uW
+     - 116.7 uW
+     - 190.8 uW
      - modulator
      - schematic core, no wiring
    * - Supply power, stretch (power_stretch)
      - 120 uW at tt
-     - 151.6 uW, not met
+     - 150.9 uW, not met
      -
      -
      - modulator
@@ -341,9 +341,9 @@ Rows of the design:
      - Source
    * - Demodulated I and Q, worse component error (demod_components)
      - 0.5 dB
-     - 0.130 dB
+     - 0.149 dB
      - 0.280 dB
-     - 0.093 dB
+     - 0.092 dB
      - modulator
      - schematic core, no wiring
    * - Largest state, loop closed from a cleared state with the input at VCM (loop_idle_state)
@@ -406,15 +406,15 @@ Rows of the design:
 The drawn core measures 336,879 um2 (793.5 x 431.3 um) and is clean in DRC and LVS. The sequencer
 synthesizes to 12 flip-flops in 55 kit cells.
 
-Every figure of the table comes from the last CI run's ``signoff run`` on a clean clone: the drawn core's
+Every figure of the table comes from the clean-clone CI run of commit 8cc7246 (``signoff run``): the drawn core's
 from ``signoff/resonator.toml`` on the current layout (extracted), the others from
 ``signoff/mesring.toml`` (schematic core).
 
 Power
 -----
 
-The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (schematic, the
-last CI run). The OTA currents come from
+The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (schematic core,
+no wiring, the CI run of commit 8cc7246). The OTA currents come from
 the ota bench.
 
 .. list-table::
@@ -432,24 +432,24 @@ the ota bench.
      - 58.5 uA
    * - resonator (both OTAs and the switches)
      -
-     - 103.12 uA
-     - 86.84 uA
-     - 118.37 uA
+     - 103.11 uA
+     - 86.87 uA
+     - 118.31 uA
    * - comparators
      -
-     - 0.29 uA
+     - 0.30 uA
      - 0.24 uA
-     - 0.40 uA
+     - 0.41 uA
    * - DAC logic
      -
-     - 2.28 uA
-     - 1.94 uA
-     - 3.15 uA
+     - 1.71 uA
+     - 1.45 uA
+     - 2.18 uA
    * - clock generator
      -
-     - 5.41 uA
-     - 4.37 uA
-     - 7.87 uA
+     - 5.42 uA
+     - 4.38 uA
+     - 7.88 uA
    * - bias
      -
      - 15.06 uA
@@ -467,14 +467,14 @@ the ota bench.
      - 0.05 uA
    * - bias, comparators, clock generator, DAC logic and idle sequencer together
      - 25 uA
-     - 23.16 uA
-     - 21.64 uA
-     - 27.15 uA
+     - 22.61 uA
+     - 21.17 uA
+     - 26.19 uA
    * - total supply power
      - 220 uW (stretch 120 uW)
-     - 151.6 uW
-     - 117.2 uW
-     - 192.2 uW
+     - 150.9 uW
+     - 116.7 uW
+     - 190.8 uW
 
 Test mode
 ---------

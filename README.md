@@ -29,10 +29,10 @@ stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it wit
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.001 dB | 0.022 dB | 0.008 dB | modulator, schematic core, no wiring |
-| Demodulated I and Q, worse component error | 0.5 dB | 0.130 dB | 0.280 dB | 0.093 dB | modulator, schematic core, no wiring |
-| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.6 uW | 117.2 uW | 192.2 uW | modulator, schematic core, no wiring |
-| Model against transistors, demodulated magnitude | 0.3 dB | 0.009 dB | 0.016 dB | 0.015 dB | modulator, model and schematic core, no wiring |
+| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.012 dB | 0.020 dB | 0.002 dB | modulator, schematic core, no wiring |
+| Demodulated I and Q, worse component error | 0.5 dB | 0.149 dB | 0.280 dB | 0.092 dB | modulator, schematic core, no wiring |
+| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 150.9 uW | 116.7 uW | 190.8 uW | modulator, schematic core, no wiring |
+| Model against transistors, demodulated magnitude | 0.3 dB | 0.022 dB | 0.014 dB | 0.018 dB | modulator, model and schematic core, no wiring |
 | SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.2 dB | 53.4 dB | 55.9 dB | model |
 | Pole radius per path update, A / B | 0.995 to 1.005 | 0.99853 / 0.99853 | 0.99876 / 0.99876 | 0.99760 / 0.99759 | ring, schematic core, no wiring |
 | Pole radius error of the drawn core alone, worse path | 0.5 % | 0.214 % | 0.196 % | 0.362 % | core, extracted |
@@ -60,17 +60,17 @@ sampling instants and prints the gap between the two demodulated magnitudes. The
 the OTA testbench in the holding, integrating and clear states of its path. The model's SNDR carries
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
-Every figure above is from the circuit as committed, from the last CI run's `signoff run` on a clean
-clone, except the drawn core's rows, which come from the same run's `signoff/resonator.toml`
-(extracted), and the sequencer's size from Yosys. Supply current of each block over the 512-sample
+Every figure above is from the clean-clone CI run of commit 8cc7246 (`signoff run`), whose circuit
+and benches are the ones committed, except the drawn core's rows, which come from the same run's
+`signoff/resonator.toml` (extracted), and the sequencer's size from Yosys. Supply current of each block over the 512-sample
 window, from the same modulator runs (schematic):
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Resonator, both OTAs and the switches | 103.12 uA | 86.84 uA | 118.37 uA |
-| Comparators A and B | 0.29 uA | 0.24 uA | 0.40 uA |
-| DAC logic A and B | 2.28 uA | 1.94 uA | 3.15 uA |
-| Clock generator | 5.41 uA | 4.37 uA | 7.87 uA |
+| Resonator, both OTAs and the switches | 103.11 uA | 86.87 uA | 118.31 uA |
+| Comparators A and B | 0.30 uA | 0.24 uA | 0.41 uA |
+| DAC logic A and B | 1.71 uA | 1.45 uA | 2.18 uA |
+| Clock generator | 5.42 uA | 4.38 uA | 7.88 uA |
 | Bias | 15.06 uA | 15.02 uA | 15.10 uA |
 | Sequencer, idle | 0.11 uA | 0.07 uA | 0.63 uA |
 | Output drivers and tie cells | 0.03 uA | 0.02 uA | 0.05 uA |
