@@ -426,7 +426,10 @@ whole ``.ci/run`` took 74.7 minutes of wall time and 29,600 s (492 minutes) of C
 and 687 minutes of CPU before the transistor DAC, the shorter ring and start-up decks and the loaded
 benches. The modulator's loop deck took 61 minutes of CPU a corner against 72 before, 15 % less in this
 loaded run against the 23 % of the quiet 4 us runs, and it alone sets the spec group's length, so CI
-misses its 60 minutes and the specification's aim of 30 (``signoff/pending``, row ``ci_time``).
+misses its 60 minutes and the specification's aim of 30 (``signoff/pending``, row ``ci_time``). The
+second clean-clone CI run, of commit 8cc7246 with the bench fixed, passed (SIGNOFF PASS for both
+configurations) in 81.4 minutes and 527 minutes of CPU, with the spec group at 66.5 minutes, the faults
+group at 14.6 and the loop decks at 3920, 3823 and 3800 s with the same time points as in the first.
 
 Earlier runs
 ~~~~~~~~~~~~
