@@ -25,13 +25,12 @@ set frequency 1.00390625e6
 set amplitude [expr {$env(SIGNOFF_VFS) / 2.0}]
 
 # Simulate the blocks at this corner
-# The ring deck runs 12 free-ringing updates instead of its own 16. A pure
-# decay fits the same radius from either count, and at ff_hot the 32-update deck took 27 minutes of
-# CPU time on a loaded machine.
+# The ring deck runs its own 12 free-ringing updates. A pure decay fits the same radius from 12, 16 or
+# 32, and at ff_hot the 32-update deck took 27 minutes of CPU time on a loaded machine.
 puts "model: block benches at $env(SIGNOFF_CORNER) in $folder"
 set started [clock milliseconds]
 if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
-                $env(SIGNOFF_NETLIST) $stdcells $env(SIGNOFF_TEMP) 12} blockValues]} {
+                $env(SIGNOFF_NETLIST) $stdcells $env(SIGNOFF_TEMP)} blockValues]} {
     puts stderr "model: $blockValues"
     exit 1
 }

@@ -5,8 +5,9 @@ mesring free-ringing resonator, loop open
 * Timing
 * The controls change 15 ns after CK1 rises, just after phi1, as the sequencer launches them.
 .param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tlaunch=15n
-* Sixteen updates of each path fit the radius of 32 within 5e-5 at every corner, in 13 us in place of 21.
-.param nclear=6 nring=16
+* Twelve updates of each path fit the radius of 16 within 4e-5 at every corner, and 16 fitted that of 32
+* within 5e-5; the deck runs 11 us.
+.param nclear=6 nring=12
 .param tclear={tstart+nclear*tck+tlaunch}
 
 * Supply ramp through the package resistance

@@ -191,6 +191,50 @@ common modes settle. That breaks the rule that a change of simulator settings ke
 within 50 uV, so the deck keeps the default. With the DAC alone the modulator bench costs about 23 %
 less, short of the cut of a third that CI's time needs.
 
+Cost attempts after the transistor DAC
+--------------------------------------
+
+With the transistor DAC the modulator bench still took 63 to 65 minutes of CPU a corner in CI, against
+the 48 that a cut of a third needs. Three more changes were tried on the modulator deck cut to 4 and
+12 us (runs outside CI, schematic core, no wiring, one ngspice thread each, up to eight runs sharing
+the machine, so Newton iterations are the steadier measure of cost).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Cost
+     - Sampled states against the deck before
+     - Taken
+   * - clock points every 0.5 ns for 10 ns after each source edge, in place of 15 ns
+     - 5.0 % fewer Newton iterations at tt and 2.5 % at ss_cold (12 us); 4.9, 2.6 and 4.8 % at tt,
+       ss_cold and ff_hot (4 us)
+     - within 2.4 uV at tt and 0.6 uV at ss_cold over 12 us, same decisions
+     - yes
+   * - truncation tolerance 15 from 4 us on, after the supply ramp and the first samples
+     - 17 % fewer iterations over 12 us
+     - a drift of about 5 uV per microsecond at tt, 54 uV at 12 us, which would grow to about 0.7 mV
+       over the record
+     - no
+   * - the DACs' OPEN, KICK and CLR latches replaced by ties (a measurement netlist only: 517
+       transistors in the loop in place of 577)
+     - the same iterations, 7 to 16 % less CPU time (4 us, three corners)
+     - not compared; the ties are not a circuit
+     - no, see below
+
+In the clock generator's edge windows, where most of the time points lie, the last generator edge
+after a source edge is the rising phase after the non-overlap, 7.5 ns after the source edge at
+ss_cold, and the DAC selects follow within a nanosecond. The points from 10 to 15 ns after each edge
+restarted the step at every point in a stretch where nothing switches.
+
+Removing the control latches from the DACs changes the architecture. A fresh reviewer read the changed
+plan (path A's controls straight from the sequencer's flip-flops, path B's through three latches on
+phi2 in the sequencer) against the specification and found two serious faults in it (design review,
+rows 24 to 29): latches clocked through the sequencer's clock gate would keep path B open after test
+exit, and the modulator bench, which ties the controls low, would no longer hold any of the control
+state. The change also touches the sequencer's synthesis, flow and logic benches, the top cell and five
+benches, so it is not built yet. It would save about a tenth of the modulator bench.
+
 Comparator bench load
 ---------------------
 
@@ -296,6 +340,13 @@ at tt, 0.99876 / 0.99876 against 0.998773 / 0.998775 at ss_cold and 0.99760 / 0.
 0.997609 / 0.997603 at ff_hot, and centre errors under 2e-4 % (``signoff sim ring`` at each corner,
 schematic core, no wiring). The fit moves by at most 5e-5, against 0.24 % of margin to the row at
 ff_hot. The ring fault reruns this deck at every corner, so the faults group gains as much.
+
+With the clock points cut to 10 ns after each edge, the ring bench now rings for 12 updates of each path,
+and its deck runs 11 us. Against 16 updates it gave r = 0.99849 / 0.99850 against 0.99853 / 0.99853 at
+tt, 0.99874 / 0.99875 against 0.99876 / 0.99876 at ss_cold and 0.99759 / 0.99757 against 0.99760 /
+0.99759 at ff_hot (``signoff sim ring``, schematic core, no wiring), so the fit moves by at most 4e-5,
+and its CPU time fell from 300, 310 and 298 s to 255, 276 and 238 s with six runs sharing the machine.
+The model's block benches already ran the deck with 12 updates, and now take the deck as it is.
 
 OTA common-mode margin
 ----------------------

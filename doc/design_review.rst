@@ -228,3 +228,74 @@ A clean-clone CI run took 106 minutes, and a reading of the benches against the 
      - minor
      - The README and the datasheet label those figures "schematic core, no wiring".
      - README and datasheet tables.
+
+Review of the changed plan: test-control latches in the sequencer
+-----------------------------------------------------------------
+
+The plan was changed so that the DACs lose their OPEN, KICK and CLR latches: path A's DAC takes the
+sequencer's controls directly, and path B's controls pass through three latches on phi2 in the
+sequencer. A fresh reviewer got only the specification and the changed plan, and reported the faults
+below by reading and hand calculation. The change itself is not built: it touches the sequencer, its
+flow and logic benches, the top cell and five benches, and the review's first two findings have to be
+folded into the plan first. The saving that it would bring was measured (design notes, Cost attempts
+after the transistor DAC), and ``signoff/pending`` row ``ci_time`` names it as the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 24
+     - If phi2 reaches the three latches through the sequencer's clock gate, the gate closes in the
+       phi1 after test exit, before the next phi2, so OPENB stays high and path B stays open while
+       path A runs closed; the same after RST_N during CLR, and from power-up, where the latches start
+       at random values.
+     - serious
+     - Not built. When built, the latches take ungated phi2, as the TEST synchronizer takes ungated
+       phi1, so every phi2 loads them from path A's controls.
+     - To come with the change: the logic bench with both clocks and a reset test from unknown latch
+       states, and the ``testmode`` bench running closed-loop after TEST falls.
+   * - 25
+     - The modulator bench ties the six controls low, which are exactly the values that a faulty
+       sequencer would fail to give, so moving state-holding logic out of the DACs also moves it out of
+       the bench that signs off the converter in normal mode.
+     - serious
+     - Not built. When built, the ``startup`` and ``testmode`` benches (whole top cell, sequencer in
+       transistors) must show all six controls low in normal operation, and the idle sequencer's run in
+       the modulator bench must clock the latches on phi2 so that their power is counted.
+     - To come with the change: ``startup`` and ``testmode`` benches at every corner.
+   * - 26
+     - A decoded control that glitches at a phi1 edge reaches path A's CF reset switch, which the old
+       latch blocked while path A integrated.
+     - minor
+     - In the present sequencer CLR and OPEN are flip-flop outputs, and KICK reaches only selects gated
+       by the integrating phase. When built, path A's controls stay flip-flop outputs or reach only
+       phase-gated selects.
+     - To come with the change: the logic bench.
+   * - 27
+     - RST_N asserted during phi2 in test mode changes path A's controls in the middle of its
+       integration, which the old latch held off until the next holding phase.
+     - minor
+     - None needed beyond a statement: the loop recovers within a few updates, as when TEST falls.
+     - To come with the change: a ``testmode`` run with RST_N asserted in the middle of phi2.
+   * - 28
+     - Naming the sequencer's second clock CK2 invites wiring the bench clock in place of phi2, which
+       lets the latches pass controls during path B's integration when CK2 overlaps CK1.
+     - minor
+     - When built, the ports are named after phi1 and phi2, and the top cell wires the clock
+       generator's phases.
+     - To come with the change: ``make clock-gaps``.
+   * - 29
+     - The flow's constraints declare one clock, so the flip-flop-to-latch paths on phi2 would go
+       unconstrained and the hold slack would not cover them.
+     - minor
+     - When built, the flow declares phi2 as a second clock with its phase and the non-overlap.
+     - To come with the change: the ``flow`` bench.
+
+The reviewer also gave the case of one CF-reset control serving both paths half a period apart. It
+does not apply to this design: each path's DAC drives its own reset select (RESET and RESETB in the
+``dac`` cell), and the change keeps that.

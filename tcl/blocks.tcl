@@ -120,7 +120,7 @@ proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}
     puts "blocks: ring bench"
     set substitutions {}
     if {$updates ne ""} {
-        set substitutions [list "nring=16" "nring=$updates"]
+        set substitutions [list "nring=12" "nring=$updates"]
     }
     set text [deck [slurp [file join $root bench ring.sp]] $root $header $netlist $stdcells \
                   $substitutions]
