@@ -88,18 +88,14 @@ XC14 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XC15 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC16 VCM LINE VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* DAC latch and gate inputs, six hold and three integrate
+* DAC latch and gate inputs, two hold and three integrate
 XD1 LINE VDD VSS logic_input
 XD2 LINE VDD VSS logic_input
 XD3 LINE VDD VSS logic_input
 XD4 LINE VDD VSS logic_input
 XD5 LINE VDD VSS logic_input
-XD6 LINE VDD VSS logic_input
-XD7 LINE VDD VSS logic_input
-XD8 LINE VDD VSS logic_input
-XD9 LINE VDD VSS logic_input
 
-* sequencer flops and clock gate
+* sequencer flip-flops and clock gate on P1, or its three latches on P2
 XQ1 LINE VDD VSS logic_input
 XQ2 LINE VDD VSS logic_input
 XQ3 LINE VDD VSS logic_input
@@ -145,6 +141,10 @@ XC13 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XC14 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC15 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC16 VCM LINE VCM VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* DAC latch and INPUT gate inputs of the holding path
+XD1 LINE VDD VSS logic_input
+XD2 LINE VDD VSS logic_input
 
 * route
 XW LINE VSS cparasitic c=50f

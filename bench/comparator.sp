@@ -35,7 +35,7 @@ Rinn inn_src INN 200
 * flip-flop, and QB carries nothing. The DAC latch is held transparent.
 XDUT VDD 0 INP INN CLK Q QB comparator
 XWQ Q 0 cparasitic c=30f
-XLOAD VDD 0 Q VDD 0 0 0 0 0 0 openl kickl clrl sum sumb input inputb mid midb pos posb neg negb
+XLOAD VDD 0 Q VDD 0 0 0 0 0 0 sum sumb input inputb mid midb pos posb neg negb
 + reset resetb dac
 XOUT dout Q VDD 0 sg13g2_buf_2
 Cdout dout 0 20f

@@ -44,26 +44,36 @@ Vinndc inn_step 0 PWL(0 {vcm} {tsquare} {vcm} {tsquare+tedge} {vcm+xin/2})
 Rinn inn_src INN 200
 
 * Controls, changed just after phi1 rises as the sequencer does
+* Path B's follow half a period later, as the sequencer's phi2 latches pass them.
 * CLR and OPEN rise with the supply and fall at each closing; CLR is held for two periods between runs.
 .param on1={tstart+close1*tck+tctl} off1={tstart+(close1+updates)*tck+tctl}
 .param on2={tsquare}
-Vclr clr_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
+Vclra clra_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
 + {on2} {vdd} {on2+tedge} 0)
-Rclr clr_src CLR 1k
-Vopen open_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
+Rclra clra_src CLRA 1k
+Vclrb clrb_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
++ {on2} {vdd} {on2+tedge} 0) td={tck/2}
+Rclrb clrb_src CLRB 1k
+Vopena opena_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
 + {on2} {vdd} {on2+tedge} 0)
-Ropen open_src OPEN 1k
-Vkick kick_src 0 0
-Rkick kick_src KICK 1k
+Ropena opena_src OPENA 1k
+Vopenb openb_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
++ {on2} {vdd} {on2+tedge} 0) td={tck/2}
+Ropenb openb_src OPENB 1k
+Vkicka kicka_src 0 0
+Rkicka kicka_src KICKA 1k
+Vkickb kickb_src 0 0
+Rkickb kickb_src KICKB 1k
 
 * Analog loop and its loads
-* The decisions drive the output buffers and phi1 clocks the sequencer in the top cell.
-Xloop VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPEN KICK CLR DA DB P1 modulator
+* The decisions drive the output buffers, and phi1 and phi2 clock the sequencer in the top cell.
+Xloop VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPENA KICKA CLRA OPENB KICKB CLRB DA DB P1 P2 modulator
 Xouta DOUTA DA VDD 0 sg13g2_buf_2
 Xoutb DOUTB DB VDD 0 sg13g2_buf_2
 Cdouta DOUTA 0 20f
 Cdoutb DOUTB 0 20f
 Xseqclock p1_load P1 VDD 0 sg13g2_inv_1
+Xseqlatch p2_load P2 VDD 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
 .csparam tstart_c={tstart}

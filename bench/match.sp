@@ -39,30 +39,41 @@ Vinn inn_src 0 PWL(0 {vcm-xin/2} {tflip} {vcm-xin/2} {tflip+tedge} {vcm+xin/2})
 Rinn inn_src INN 200
 
 * Controls, changed just after phi1 rises as the sequencer does
+* Path B's follow half a period later, as the sequencer's phi2 latches pass them.
 * They change 10 ns after CK1 rises, among the clock's dense points. At 20 ns one mismatch sample
 * stopped with 'Timestep too small' at the control edge.
 * In a kicked period OPEN is low, so the bottom plates sample the input while the path holds, and
 * KICK forces the reference for y = +1 in the integration that follows, whatever the comparator says.
 .param on1={tstart+kick1*tck+tctl} off1={on1+tck}
 .param on2={tstart+kick2*tck+tctl} off2={on2+tck}
-Vclr clr_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
+Vclra clra_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
 + {on2} {vdd} {on2+tedge} 0 {off2} 0 {off2+tedge} {vdd})
-Rclr clr_src CLR 1k
-Vkick kick_src 0 PWL(0 0 {on1} 0 {on1+tedge} {vdd} {off1} {vdd} {off1+tedge} 0
+Rclra clra_src CLRA 1k
+Vclrb clrb_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
++ {on2} {vdd} {on2+tedge} 0 {off2} 0 {off2+tedge} {vdd}) td={tck/2}
+Rclrb clrb_src CLRB 1k
+Vkicka kicka_src 0 PWL(0 0 {on1} 0 {on1+tedge} {vdd} {off1} {vdd} {off1+tedge} 0
 + {on2} 0 {on2+tedge} {vdd} {off2} {vdd} {off2+tedge} 0)
-Rkick kick_src KICK 1k
-Vopen open_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
+Rkicka kicka_src KICKA 1k
+Vkickb kickb_src 0 PWL(0 0 {on1} 0 {on1+tedge} {vdd} {off1} {vdd} {off1+tedge} 0
++ {on2} 0 {on2+tedge} {vdd} {off2} {vdd} {off2+tedge} 0) td={tck/2}
+Rkickb kickb_src KICKB 1k
+Vopena opena_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
 + {on2} {vdd} {on2+tedge} 0 {off2} 0 {off2+tedge} {vdd})
-Ropen open_src OPEN 1k
+Ropena opena_src OPENA 1k
+Vopenb openb_src 0 PWL(0 0 {tramp} {vdd} {on1} {vdd} {on1+tedge} 0 {off1} 0 {off1+tedge} {vdd}
++ {on2} {vdd} {on2+tedge} 0 {off2} 0 {off2+tedge} {vdd}) td={tck/2}
+Ropenb openb_src OPENB 1k
 
 * Analog loop and its loads
-* The decisions drive the output buffers and phi1 clocks the sequencer in the top cell.
-Xloop VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPEN KICK CLR DA DB P1 modulator
+* The decisions drive the output buffers, and phi1 and phi2 clock the sequencer in the top cell.
+Xloop VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPENA KICKA CLRA OPENB KICKB CLRB DA DB P1 P2 modulator
 Xouta DOUTA DA VDD 0 sg13g2_buf_2
 Xoutb DOUTB DB VDD 0 sg13g2_buf_2
 Cdouta DOUTA 0 20f
 Cdoutb DOUTB 0 20f
 Xseqclock p1_load P1 VDD 0 sg13g2_inv_1
+Xseqlatch p2_load P2 VDD 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
 .csparam tstart_c={tstart}

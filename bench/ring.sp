@@ -38,20 +38,28 @@ Rinp in_src INP 200
 Rinn in_src INN 200
 
 * Loop open throughout, cleared from power-up, then one kicked period
-Vopen open_src 0 PWL(0 0 {tramp} {vdd})
-Ropen open_src OPEN 1k
-Vclr clr_src 0 PWL(0 0 {tramp} {vdd} {tclear} {vdd} {tclear+tedge} 0)
-Rclr clr_src CLR 1k
-Vkick kick_src 0 PWL(0 0 {tclear} 0 {tclear+tedge} {vdd} {tclear+tck} {vdd} {tclear+tck+tedge} 0)
-Rkick kick_src KICK 1k
+* Path B's controls follow path A's half a period later, as the sequencer's phi2 latches pass them.
+Vopena opena_src 0 PWL(0 0 {tramp} {vdd})
+Ropena opena_src OPENA 1k
+Vclra clra_src 0 PWL(0 0 {tramp} {vdd} {tclear} {vdd} {tclear+tedge} 0)
+Rclra clra_src CLRA 1k
+Vkicka kicka_src 0 PWL(0 0 {tclear} 0 {tclear+tedge} {vdd} {tclear+tck} {vdd} {tclear+tck+tedge} 0)
+Rkicka kicka_src KICKA 1k
+Vopenb openb_src 0 PWL(0 0 {tramp} {vdd}) td={tck/2}
+Ropenb openb_src OPENB 1k
+Vclrb clrb_src 0 PWL(0 0 {tramp} {vdd} {tclear} {vdd} {tclear+tedge} 0) td={tck/2}
+Rclrb clrb_src CLRB 1k
+Vkickb kickb_src 0 PWL(0 0 {tclear} 0 {tclear+tedge} {vdd} {tclear+tck} {vdd} {tclear+tck+tedge} 0) td={tck/2}
+Rkickb kickb_src KICKB 1k
 
 * Device under test and its next stages
-XDUT VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPEN KICK CLR DA DB P1 modulator
+XDUT VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 OPENA KICKA CLRA OPENB KICKB CLRB DA DB P1 P2 modulator
 Xouta douta DA VDD 0 sg13g2_buf_2
 Xoutb doutb DB VDD 0 sg13g2_buf_2
 Cdouta douta 0 20f
 Cdoutb doutb 0 20f
 Cp1 P1 0 20f
+Cp2 P2 0 10f
 
 .options method=gear reltol=1e-4
 .csparam tstart_c={tstart}
