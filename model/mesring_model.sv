@@ -8,9 +8,12 @@ module mesring_model #(
   input  logic CK1,
   input  logic CK2,
   input  real  VIN,
-  input  logic OPEN,
-  input  logic KICK,
-  input  logic CLR,
+  input  logic OPENA,
+  input  logic KICKA,
+  input  logic CLRA,
+  input  logic OPENB,
+  input  logic KICKB,
+  input  logic CLRB,
   output logic DA,
   output logic DB,
   output real  STATE_A,
@@ -34,12 +37,10 @@ module mesring_model #(
   real g_a, g_b;
   real offset, noise;
 
-  // Path state and what each DAC latch holds through the next integration
+  // Path state and the decision each DAC holds through the next integration
   real v_a, v_b;
   real x_a, x_b;
   logic y_a, y_b;
-  logic open_a, kick_a, clear_a;
-  logic open_b, kick_b, clear_b;
 
   // Read one name-value file, every name required
   function automatic real lookup(input string path, input string name);
@@ -98,8 +99,6 @@ module mesring_model #(
     x_b = 0.0;
     y_a = 1'b1;
     y_b = 1'b1;
-    {open_a, kick_a, clear_a} = 3'b000;
-    {open_b, kick_b, clear_b} = 3'b000;
     DA = 1'b1;
     DB = 1'b1;
   end
@@ -120,21 +119,21 @@ module mesring_model #(
     return -r * v - g * (input_term + noise * normal()) + g * vfs * dac_term;
   endfunction
 
-  // End of phi1: path A samples and latches its DAC, path B integrates and decides
+  // End of phi1: path A samples and latches its decision, path B integrates and decides
+  // Path B's controls come from the sequencer's phi2 latches and are steady through phi1.
   always @(negedge CK1) begin
     x_a = VIN;
     y_a = DA;
-    {open_a, kick_a, clear_a} = {OPEN, KICK, CLR};
-    v_b = update(v_b, radius_b, g_b, x_b, y_b, open_b, kick_b, clear_b);
+    v_b = update(v_b, radius_b, g_b, x_b, y_b, OPENB, KICKB, CLRB);
     DB <= #(delay_ns) (v_b > offset);
   end
 
-  // End of phi2: path B samples and latches its DAC, path A integrates and decides
+  // End of phi2: path B samples and latches its decision, path A integrates and decides
+  // Path A's controls change only after phi1 rises, so they are steady through phi2.
   always @(negedge CK2) begin
     x_b = VIN;
     y_b = DB;
-    {open_b, kick_b, clear_b} = {OPEN, KICK, CLR};
-    v_a = update(v_a, radius_a, g_a, x_a, y_a, open_a, kick_a, clear_a);
+    v_a = update(v_a, radius_a, g_a, x_a, y_a, OPENA, KICKA, CLRA);
     DA <= #(delay_ns) (v_a > offset);
   end
 

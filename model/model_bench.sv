@@ -16,7 +16,7 @@ module model_bench;
 
   mesring_model model (
     .CK1(CK1), .CK2(CK2), .VIN(VIN),
-    .OPEN(1'b0), .KICK(1'b0), .CLR(1'b0),
+    .OPENA(1'b0), .KICKA(1'b0), .CLRA(1'b0), .OPENB(1'b0), .KICKB(1'b0), .CLRB(1'b0),
     .DA(DA), .DB(DB), .STATE_A(STATE_A), .STATE_B(STATE_B)
   );
 

@@ -1,14 +1,18 @@
 // mesring test-mode sequencer
 
 module sequencer (
-  input  logic CK,
+  input  logic PHI1,
+  input  logic PHI2,
   input  logic RST_N,
   input  logic TEST,
   input  logic DA,
   input  logic DB,
-  output logic OPEN,
-  output logic KICK,
-  output logic CLR,
+  output logic OPENA,
+  output logic KICKA,
+  output logic CLRA,
+  output logic OPENB,
+  output logic KICKB,
+  output logic CLRB,
   output logic TDOA,
   output logic TDOB,
   output logic TVALID
@@ -22,7 +26,7 @@ module sequencer (
   logic [4:0] count;
 
   // synchronize TEST
-  always_ff @(posedge CK or negedge RST_N)
+  always_ff @(posedge PHI1 or negedge RST_N)
     if (!RST_N) begin
       test_meta <= 1'b0;
       test_sync <= 1'b0;
@@ -31,12 +35,12 @@ module sequencer (
       test_sync <= test_meta;
     end
 
-  assign OPEN = test_sync;
+  assign OPENA = test_sync;
 
   // gate the clock outside the test
   // The state is cleared as the synchronized TEST falls, so the gated clock
   // never has to run to bring it back to idle.
-  sequencer_clock_gate clock_gate (.CLK(CK), .GATE(test_sync), .GCLK(gated_ck));
+  sequencer_clock_gate clock_gate (.CLK(PHI1), .GATE(test_sync), .GCLK(gated_ck));
 
   assign run_n = RST_N & test_sync;
 
@@ -79,12 +83,19 @@ module sequencer (
       endcase
     end
 
-  assign CLR = clear;
+  assign CLRA = clear;
 
   // decode the kick state
   // Entering and leaving it changes one input of this decode at a time,
-  // and TVALID holds it low through the stream, so KICK has no glitch.
-  assign KICK = !TVALID && !clear && count[0] && !count[1];
+  // and TVALID holds it low through the stream, so KICKA has no glitch.
+  assign KICKA = !TVALID && !clear && count[0] && !count[1];
+
+  // hand path A's controls to path B while phi2 is high
+  // The latches take PHI2 itself, never the gated clock, so that every phi2
+  // reloads them after test exit, after a reset and from power-up.
+  sequencer_latch open_latch  (.D(OPENA), .GATE(PHI2), .Q(OPENB));
+  sequencer_latch kick_latch  (.D(KICKA), .GATE(PHI2), .Q(KICKB));
+  sequencer_latch clear_latch (.D(CLRA),  .GATE(PHI2), .Q(CLRB));
 
 endmodule
 
@@ -102,5 +113,18 @@ module sequencer_clock_gate (
     if (!CLK) enable = GATE;
 
   assign GCLK = CLK & enable;
+
+endmodule
+
+// Latch transparent while GATE is high. Synthesis replaces it with the
+// kit's sg13g2_dlhq_1.
+module sequencer_latch (
+  input  logic D,
+  input  logic GATE,
+  output logic Q
+);
+
+  always_latch
+    if (GATE) Q = D;
 
 endmodule

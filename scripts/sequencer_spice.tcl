@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set design [file join $root build sequencer sequencer.json]
 set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set output [file join $root build sequencer sequencer.sp]
-set ports {VDD VSS CK RST_N TEST DA DB OPEN KICK CLR TDOA TDOB TVALID}
+set ports {VDD VSS PHI1 PHI2 RST_N TEST DA DB OPENA KICKA CLRA OPENB KICKB CLRB TDOA TDOB TVALID}
 
 proc slurp {path} {
     set handle [open $path r]

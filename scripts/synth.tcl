@@ -12,14 +12,16 @@ read_liberty -lib $liberty
 read_verilog -sv $root/rtl/sequencer.sv
 hierarchy -check -top sequencer
 
-# keep the clock gate whole for the kit's gating cell
+# keep the clock gate and the latches whole for the kit's cells
 blackbox sequencer_clock_gate
+blackbox sequencer_latch
 
 # map to the kit's flip-flops and gates
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 chtype -map sequencer_clock_gate sg13g2_lgcp_1
+chtype -map sequencer_latch sg13g2_dlhq_1
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
