@@ -267,13 +267,19 @@ foreach pair $meters {
 }
 
 # Run the idle sequencer on its own
-# The deck clocks it from CK1, which has the period of the phi1 that clocks it in the chip, and its
-# controls must stay low.
+# The deck clocks it from CK1 and CK2, which have the timing of the phi1 and phi2 that clock it in the
+# chip, and all six controls must stay low.
 set sequencerNetlist [file join $root build sequencer sequencer.sp]
 if {![file readable $sequencerNetlist]} {
     puts stderr "modulator: $sequencerNetlist is missing; run make first"
     exit 2
 }
+set controls {opena kicka clra openb kickb clrb}
+set loadLines [lmap control $controls {
+    format "XL%s %s_load %s VDD 0 sg13g2_inv_1\nXW%s %s 0 cparasitic c=30f" \
+        $control $control $control $control $control
+}]
+set controlSaves [lmap control $controls {format v(%s) $control}]
 set deck [file join $folder sequencer.sp]
 set handle [open $deck w]
 puts $handle "mesring sequencer, idle
@@ -283,35 +289,37 @@ puts $handle "mesring sequencer, idle
 .param tone_amp=0 tone_phase=0 test_rise=1
 .include [file join $root bench stimulus.inc]
 
-* sequencer with the loads of the DAC latches
-XSEQ VDD 0 CK1 RST_N TEST da db open kick clr TDOA TDOB TVALID sequencer
+* sequencer and its inputs
+XSEQ VDD 0 CK1 CK2 RST_N TEST da db opena kicka clra openb kickb clrb TDOA TDOB TVALID sequencer
 Vda da_src 0 PULSE(0 {vdd} {tstart+255n} {tedge} {tedge} {tck/2} {tck*2})
 Rda da_src da 1k
 Vdb db_src 0 PULSE(0 {vdd} {tstart+5n} {tedge} {tedge} {tck/2} {tck*2})
 Rdb db_src db 1k
-Copen open 0 40f
-Ckick kick 0 40f
-Cclr clr 0 40f
+
+* DAC inputs, each an inv_1-sized gate at the end of a 30 fF route
+[join $loadLines \n]
+
+* tester loads
 Ctdoa TDOA 0 20f
 Ctdob TDOB 0 20f
 Ctvalid TVALID 0 20f
 
 .options method=gear reltol=1e-4
-.save v(open) v(kick) v(clr) i(vsupply)
+.save [join $controlSaves] i(vsupply)
 .tran 1n {tstart + 8 * tck}
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata [file join $folder sequencer.txt] v(open) v(kick) v(clr) i(vsupply)
+wrdata [file join $folder sequencer.txt] [join $controlSaves] i(vsupply)
 .endc
 .end"
 close $handle
 simulate $deck [file join $folder sequencer.log]
 set idle [wrdata::read [file join $folder sequencer.txt]]
 set idleTimes [wrdata::column $idle time]
-foreach control {open kick clr} {
+foreach control $controls {
     foreach t $idleTimes level [wrdata::column $idle v($control)] {
         if {$t > 2e-6 && $level > 0.1 * $vdd} {
             puts stderr "modulator: the idle sequencer drives [string toupper $control] to $level V at $t s"
