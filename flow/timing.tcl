@@ -13,6 +13,15 @@ if {![file exists $results/6_final.spef]} {
 }
 read_spef $results/6_final.spef
 
+# Fail on an unconstrained endpoint or an unclocked register
+with_output_to_variable unconstrained { check_setup -verbose -unconstrained_endpoints -no_clock }
+if {[string trim $unconstrained] ne ""} {
+    puts "timing: constraints incomplete"
+    puts $unconstrained
+    exit 1
+}
+puts "timing: no unconstrained endpoint"
+
 # Derate every delay by 5%: late paths slower, early paths faster
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
