@@ -14,7 +14,7 @@ with the loop open.
              [            path B (holds phi2, integrates phi1) ] --> comparator B --> DOUTB
                    ^ ota A, ota B, cmim array        ^ dac A, dac B (1-bit reference switching)
  CK1/CK2 --> clockgen (phases, early phases, strobes)
- TEST    --> sequencer (OPEN, KICK, CLR; TDOA, TDOB, TVALID)
+ TEST    --> sequencer (OPEN, KICK, CLR of each path; TDOA, TDOB, TVALID)
  IBIAS   --> bias (OTA currents)
 
 The two decision streams, interleaved with path A first, form the 4 MS/s bitstream y[n]. With
@@ -78,7 +78,7 @@ Digital pins swing from VSS to VDD. Analog levels are given at the typical corne
    * - RST_N
      - in
      - Asynchronous reset of the sequencer, active low. It returns mesring to normal operation.
-     - Low for reset
+     - Low for reset, for one clock period or more
    * - TEST
      - in
      - Starts the test-mode sequence when it rises and closes the loop again when it falls
@@ -404,7 +404,7 @@ Rows of the design:
      - schematic
 
 The drawn core measures 336,879 um2 (793.5 x 431.3 um) and is clean in DRC and LVS. The sequencer
-synthesizes to 12 flip-flops in 55 kit cells.
+synthesizes to 12 flip-flops and 3 latches in 58 kit cells.
 
 Every figure of the table comes from the clean-clone CI run of commit 8cc7246 (``signoff run``): the drawn core's
 from ``signoff/resonator.toml`` on the current layout (extracted), the others from
@@ -482,7 +482,11 @@ Test mode
 When TEST rises, the sequencer opens the loop, clears both paths, kicks them once with the DAC forced
 to +1, and streams 64 free-ringing decisions. With the state cleared and the pole radius near 1, the
 interleaved stream reads + + - - repeated. The sequencer runs on phi1 and is clock-gated while TEST is
-low, apart from its TEST synchronizer.
+low, apart from its TEST synchronizer. Each path has its own OPEN, KICK and CLR. Path A's change a few
+gate delays after phi1 rises, while path A holds. Path B's pass three latches that are transparent
+while phi2 is high, so path B sees each control half a period later, while it holds. The latches take
+phi2 without the clock gate, so every period reloads them, after test exit, after a reset and from
+power-up.
 
 Periods are counted at CK1 rising edges, from the first one after TEST rises. The table gives the
 sequence as the logic bench reads it, with TEST raised just after CK2 falls.
@@ -510,7 +514,9 @@ sequence as the logic bench reads it, with TEST raised just after CK2 falls.
 The whole sequence takes 38 periods (19 us). TVALID, TDOA and TDOB change after CK1 rises, so read
 them as CK1 falls. When TEST falls, the loop closes within three periods and
 recovers within a few updates. RST_N low returns the sequencer to normal operation at any point, with
-every test output low.
+every test output low. Path B's controls follow at the next phi2, so hold RST_N low for one clock
+period or more. RST_N asserted during phi2 in test mode changes path A's controls in the middle of its
+integration, so that update is lost and the loop recovers within a few updates.
 
 Demodulator
 -----------

@@ -149,7 +149,8 @@ inverter into the storage node, an output inverter and a clocked feedback invert
 the path holds. The cell takes the holding phase's complement on the port HOLDB (p1b for path A, p2b
 for path B), and both polarities of every latch feed the select logic. Each select is one complex gate
 and an inverter, except INPUT, which a NOR drives directly, and each complement is one inverter on its
-true line.
+true line. The three control latches have since moved into the sequencer (see Control latches in the
+sequencer).
 
 The new cell was compared with the standard-cell DAC in a deck that drove both on copies of the switch
 gates, over every combination of OPEN, KICK and CLR with both decisions, at ss_cold and ff_hot (runs
@@ -219,21 +220,80 @@ the machine, so Newton iterations are the steadier measure of cost).
    * - the DACs' OPEN, KICK and CLR latches replaced by ties (a measurement netlist only: 517
        transistors in the loop in place of 577)
      - the same iterations, 7 to 16 % less CPU time (4 us, three corners)
-     - not compared; the ties are not a circuit
-     - no, see below
+     - not compared, because the ties are not a circuit
+     - built as the latches in the sequencer (below)
 
 In the clock generator's edge windows, where most of the time points lie, the last generator edge
 after a source edge is the rising phase after the non-overlap, 7.5 ns after the source edge at
 ss_cold, and the DAC selects follow within a nanosecond. The points from 10 to 15 ns after each edge
 restarted the step at every point in a stretch where nothing switches.
 
-Removing the control latches from the DACs changes the architecture. A fresh reviewer read the changed
-plan (path A's controls straight from the sequencer's flip-flops, path B's through three latches on
-phi2 in the sequencer) against the specification and found two serious faults in it (design review,
-rows 24 to 29): latches clocked through the sequencer's clock gate would keep path B open after test
-exit, and the modulator bench, which ties the controls low, would no longer hold any of the control
-state. The change also touches the sequencer's synthesis, flow and logic benches, the top cell and five
-benches, so it is not built yet. It would save about a tenth of the modulator bench.
+Control latches in the sequencer
+--------------------------------
+
+Each DAC held its own OPEN, KICK and CLR latches, 60 of the loop's 577 transistors, although they never
+switch in normal operation. They are now in the sequencer, and each path has its own controls. Path
+A's (OPENA, KICKA, CLRA) come straight from the sequencer's flip-flops and its glitch-free kick decode,
+and change a few gate delays after phi1 rises, while path A holds. Path B's pass three sg13g2_dlhq_1
+latches that are transparent while phi2 is high, so they change only while path B holds. The DAC keeps
+its decision latch and takes one inverter for the complement of each control, so it has 70 transistors
+in place of 94 and the loop 529. This changes the architecture, and the review of the changed plan is
+in the design review (rows 24 to 29).
+
+The latches take phi2 directly and never the gated clock. Clocked through the clock gate, they would
+keep path B open after test exit or a reset, because the gated clock stops then. On phi2, every period
+reloads them after test exit, after RST_N in any state and from unknown states at power-up. Synthesis
+gives 12 flip-flops and 58 cells (55 before).
+
+The logic bench starts the latches from unknown states and fails on any unknown output once the first
+phi2 has loaded them. It fails if a path B control changes while phi2 is low, or if path B's controls
+are not path A's of the period before. RST_N is asserted in the CLR, kick, stream and hold states, once
+in each phase, and all six controls must be low two periods later, as they must after TEST falls. A
+latch clocked through the clock gate, with or without a reset, a latch on phi1 and no latch at all each
+fail the bench (scratch copies outside the project).
+
+The flow declares phi2 as a second clock, high from 250 to 495 ns against phi1 from 0 to 245 ns. Paths
+between the clocks get 3 ns of uncertainty, because the 5 ns gaps can shrink to 3 ns at the pins. Path
+A's controls must settle 20 ns before phi2 rises and hold until phi2 falls, and path B's 20 ns before
+phi1 rises and until phi1 falls. The timing step now fails on any unconstrained endpoint. Its first run
+found one, the TEST synchronizer's first stage, which the old false path from TEST had left untimed, so
+TEST is now timed against phi1 for setup only. A trial bound of 60 ns on TEST gave 9.13 ns of setup
+slack, set by the bound and not by the design, and was dropped. The routed sequencer had no route
+violations, 193.47 ns of setup slack and 0.176 ns of hold slack (``signoff sim flow``, against 198.5 and
+0.19 ns before), with about 2.3 ns of hold slack at the latch inputs.
+
+The idle sequencer's run in the modulator bench clocks phi1 from CK1 and phi2 from CK2, and loads each
+of the six controls with a DAC input and 30 fF of route. Its idle power at tt went from 0.13 to
+0.24 uW, because phi2 now clocks the three latches (scratch run of that deck alone).
+
+The benches that drive the modulator cell (ring, match and loop) drive path B's controls with the same
+waveforms as path A's, half a period later, as the latches pass them. The clock generator's bench now
+loads each true phase line with two hold and three integrate inputs of the DACs and four sequencer
+clock inputs (the sequencer's flip-flops and clock gate on phi1, its latches on phi2), and each
+complement line with the DAC's two hold-complement inputs, which it had left out since the transistor
+DAC took HOLDB. The clock rows moved by less than 10 ps (``signoff sim clockgen`` at each corner,
+schematic): the shortest gap is 5.328, 7.491 and 4.203 ns, the longest 7.13, 7.529 and 7.709 ns and the
+early lead 2.886, 3.839 and 2.318 ns at tt, ss_cold and ff_hot, with no skew.
+
+.. list-table:: CPU seconds of one ngspice thread for 4 us of the modulator deck, six runs at once
+   :header-rows: 1
+
+   * - Corner
+     - Latches in the DACs (577 transistors)
+     - Latches in the sequencer (529)
+   * - tt
+     - 116.6
+     - 112.4
+   * - ss_cold
+     - 127.1
+     - 120.2
+   * - ff_hot
+     - 112.8
+     - 105.2
+
+The Newton iterations were the same within 0.3 %, so the saving, 4 to 7 %, comes from the device
+count alone, less than the 8 % of the devices because the capacitors, sources and matrix solution cost
+the same. Both decks carry the clock points cut to 10 ns.
 
 Comparator bench load
 ---------------------
@@ -721,107 +781,107 @@ the schematic. A value marked as missing its limit is taken up in the text after
      - fs_cold
    * - ring.radius_a
      - >= 0.995, <= 1.005
-     - 0.99881
-     - 0.99723
-     - 0.99879
-     - 0.99759
-     - 0.99885
-     - 0.99843
+     - 0.9988
+     - 0.99725
+     - 0.99877
+     - 0.99763
+     - 0.99882
+     - 0.99838
    * - ring.radius_b
      - >= 0.995, <= 1.005
+     - 0.9988
+     - 0.99724
+     - 0.99877
+     - 0.99762
      - 0.99882
-     - 0.99723
-     - 0.99879
-     - 0.99758
-     - 0.99885
-     - 0.99843
+     - 0.99838
    * - ring.centre_error_pct
      - <= 1
-     - 3.1846e-05
-     - 5.4251e-05
-     - 3.3756e-05
-     - 6.8176e-05
-     - 3.5145e-05
-     - 3.4689e-05
+     - 2.9051e-05
+     - 0.00018521
+     - 2.9465e-05
+     - 0.00024948
+     - 1.938e-05
+     - 3.7399e-05
    * - ota.dc_gain_db
      - >= 60
      - 81.424
      - 69.708
-     - 81.424
-     - 71.092
+     - 81.425
+     - 71.093
      - 81.584
-     - 80.512
+     - 80.513
    * - ota.pm_diff_deg
      - >= 60
-     - 70.156
-     - 63.209
-     - 68.348
-     - 67.137
-     - 68.194
-     - 66.733
+     - 69.826
+     - 62.713
+     - 67.966
+     - 66.737
+     - 67.833
+     - 66.322
    * - ota.pm_cm_deg
      - >= 60
-     - 91.979
-     - 90.941
-     - 90.329
-     - 94.506
-     - 92.045
-     - 92.195
+     - 91.864
+     - 90.771
+     - 90.194
+     - 94.378
+     - 91.92
+     - 92.062
    * - ota.supply_ua
      - 
-     - 43.473
-     - 53.225
-     - 43.457
-     - 59.048
-     - 46.171
-     - 47.584
+     - 43.471
+     - 53.227
+     - 43.455
+     - 59.059
+     - 46.17
+     - 47.572
    * - comparator.delay_ns
      - <= 5
-     - 0.88766
-     - 0.39995
-     - 0.87995
-     - 0.26976
-     - 0.64387
-     - 0.58249
+     - 1.0568
+     - 0.50219
+     - 1.0374
+     - 0.35803
+     - 0.76353
+     - 0.73159
    * - comparator.offset_mv
      - <= 5
-     - -0.00041875
-     - 0.24932
-     - -0.0004125
-     - 0.24956
-     - -0.0003
-     - -0.00035
+     - 0.0016875
+     - -0.24871
+     - 0.0015937
+     - -0.24906
+     - 0.0011625
+     - 0.0014
    * - clockgen.nonoverlap_ns
      - >= 3
-     - 6.538
-     - 4.445
-     - 5.558
-     - 5.9969
-     - 5.362
-     - 6.191
+     - 6.487
+     - 4.413
+     - 5.523
+     - 5.958
+     - 5.32
+     - 6.146
    * - clockgen.nonoverlap_max_ns
      - <= 12
-     - 6.777
-     - 7.624
-     - 7.256
-     - 6.792
-     - 6.821
-     - 7.171
+     - 6.746
+     - 7.577
+     - 7.231
+     - 6.75
+     - 6.783
+     - 7.141
    * - clockgen.early_ns
      - >= 1
-     - 3.229
-     - 2.395
-     - 2.726
-     - 3.24
-     - 3.209
-     - 2.798
+     - 3.295
+     - 2.449
+     - 2.792
+     - 3.282
+     - 3.27
+     - 2.849
    * - clockgen.skew_ps
      - <= 50
-     - 4
+     - 5
+     - 0
+     - 0
+     - 0
      - 1
-     - 6
-     - 0
-     - 0
      - 2
    * - switches.switch_tau_max_ns
      - 
@@ -835,8 +895,10 @@ the schematic. A value marked as missing its limit is taken up in the text after
 .. crossings table end
 
 Every figure meets its limit at every crossing (``make crossings``, schematic). The lowest pole radius
-is 0.99723 at fast and hot at 1.08 V, the case of design review 6. The OTA keeps 69.7 dB of gain and 63.2
-degrees of differential margin there, and draws at most 59.0 uA (fast and hot with slow passives). The
+is 0.99724 at fast and hot at 1.08 V, the case of design review 6. The OTA keeps 69.7 dB of gain and 62.7
+degrees of differential margin there, and draws at most 59.1 uA (fast and hot with slow passives). The
+last run followed the control latches' move into the sequencer, the cut clock points and the 12-update
+ring deck, and the comparator bench with the loop's load on Q. The
 switches' worst time constant is 10.0 ns at slow and cold, 25 of them in a 250 ns phase.
 
 The comparator bench first stopped with 'Timestep too small' (trouble with node vdd) at a strobe edge at

@@ -235,10 +235,8 @@ Review of the changed plan: test-control latches in the sequencer
 The plan was changed so that the DACs lose their OPEN, KICK and CLR latches: path A's DAC takes the
 sequencer's controls directly, and path B's controls pass through three latches on phi2 in the
 sequencer. A fresh reviewer got only the specification and the changed plan, and reported the faults
-below by reading and hand calculation. The change itself is not built: it touches the sequencer, its
-flow and logic benches, the top cell and five benches, and the review's first two findings have to be
-folded into the plan first. The saving that it would bring was measured (design notes, Cost attempts
-after the transistor DAC), and ``signoff/pending`` row ``ci_time`` names it as the next step.
+below by reading and hand calculation. The change was then built with each fix below (design notes,
+Control latches in the sequencer).
 
 .. list-table::
    :header-rows: 1
@@ -255,47 +253,50 @@ after the transistor DAC), and ``signoff/pending`` row ``ci_time`` names it as t
        path A runs closed; the same after RST_N during CLR, and from power-up, where the latches start
        at random values.
      - serious
-     - Not built. When built, the latches take ungated phi2, as the TEST synchronizer takes ungated
-       phi1, so every phi2 loads them from path A's controls.
-     - To come with the change: the logic bench with both clocks and a reset test from unknown latch
-       states, and the ``testmode`` bench running closed-loop after TEST falls.
+     - The latches take ungated phi2, as the TEST synchronizer takes ungated phi1, so every phi2 loads
+       them from path A's controls.
+     - ``logic`` bench: latches from unknown states, RST_N in the CLR, kick, stream and hold states in
+       each phase, all six controls low two periods after TEST falls; a latch on the gated clock fails
+       it. ``testmode`` bench (loop closing after TEST falls).
    * - 25
      - The modulator bench ties the six controls low, which are exactly the values that a faulty
        sequencer would fail to give, so moving state-holding logic out of the DACs also moves it out of
        the bench that signs off the converter in normal mode.
      - serious
-     - Not built. When built, the ``startup`` and ``testmode`` benches (whole top cell, sequencer in
-       transistors) must show all six controls low in normal operation, and the idle sequencer's run in
-       the modulator bench must clock the latches on phi2 so that their power is counted.
-     - To come with the change: ``startup`` and ``testmode`` benches at every corner.
+     - The ``startup`` and ``testmode`` benches run the whole top cell with the sequencer in
+       transistors, and the idle sequencer's run in the modulator bench clocks the latches on phi2, so
+       that their power is counted, and fails if any of the six controls leaves the low level.
+     - ``startup`` and ``testmode`` benches at every corner; ``modulator`` bench (idle sequencer run).
    * - 26
      - A decoded control that glitches at a phi1 edge reaches path A's CF reset switch, which the old
        latch blocked while path A integrated.
      - minor
-     - In the present sequencer CLR and OPEN are flip-flop outputs, and KICK reaches only selects gated
-       by the integrating phase. When built, path A's controls stay flip-flop outputs or reach only
-       phase-gated selects.
-     - To come with the change: the logic bench.
+     - CLRA and OPENA are flip-flop outputs, and KICKA reaches only selects gated by the integrating
+       phase.
+     - ``logic`` bench: a path A control that changes while phi1 is low fails it.
    * - 27
      - RST_N asserted during phi2 in test mode changes path A's controls in the middle of its
        integration, which the old latch held off until the next holding phase.
      - minor
-     - None needed beyond a statement: the loop recovers within a few updates, as when TEST falls.
-     - To come with the change: a ``testmode`` run with RST_N asserted in the middle of phi2.
+     - None beyond a statement in the datasheet: that update is lost, and the loop recovers within a
+       few updates, as when TEST falls.
+     - ``logic`` bench (RST_N in phi2 in each state, 20 closed-loop periods after it). Not run in
+       transistors.
    * - 28
      - Naming the sequencer's second clock CK2 invites wiring the bench clock in place of phi2, which
        lets the latches pass controls during path B's integration when CK2 overlaps CK1.
      - minor
-     - When built, the ports are named after phi1 and phi2, and the top cell wires the clock
-       generator's phases.
-     - To come with the change: ``make clock-gaps``.
+     - The sequencer's clock ports are PHI1 and PHI2, and the top cell wires the clock generator's
+       phases to them.
+     - ``make clock-gaps`` (not run since the change); ``testmode`` bench.
    * - 29
      - The flow's constraints declare one clock, so the flip-flop-to-latch paths on phi2 would go
        unconstrained and the hold slack would not cover them.
      - minor
-     - When built, the flow declares phi2 as a second clock with its phase and the non-overlap.
-     - To come with the change: the ``flow`` bench.
+     - The flow declares phi2 as a second clock with its phase and 3 ns of non-overlap, and its timing
+       step fails on any unconstrained endpoint.
+     - ``flow`` bench.
 
 The reviewer also gave the case of one CF-reset control serving both paths half a period apart. It
-does not apply to this design: each path's DAC drives its own reset select (RESET and RESETB in the
-``dac`` cell), and the change keeps that.
+does not apply to this design, because each path's DAC drives its own reset select (RESET and RESETB
+in the ``dac`` cell), and the change keeps that.

@@ -10,7 +10,7 @@ resonator, and each path has its own StrongARM comparator and 1-bit reference-sw
              [            path B (holds phi2, integrates phi1) ] --> comparator B --> DOUTB
                    ^ ota A, ota B, cmim array        ^ dac A, dac B (1-bit reference switching)
  CK1/CK2 --> clockgen (phases, early phases, strobes)
- TEST    --> sequencer (OPEN, KICK, CLR; TDOA, TDOB, TVALID)
+ TEST    --> sequencer (OPEN, KICK, CLR of each path; TDOA, TDOB, TVALID)
  IBIAS   --> bias (OTA currents)
 ```
 
@@ -50,7 +50,7 @@ stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it wit
 | Early phase lead / sampling skew | 1 ns / 50 ps | 2.89 ns / 0 ps | 3.85 ns / 5 ps | 2.32 ns / 0 ps | clockgen, schematic |
 | Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
 | Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 198.5 ns, 0.19 ns | | | flow, stock OpenROAD flow |
-| Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 55 cells | | | `make build` (Yosys) |
+| Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 58 cells | | | `make build` (Yosys) |
 | Drawn core DRC and LVS | clean | clean, 336,879 um2 | | | signoff/resonator.toml |
 
 The modulator bench
