@@ -135,7 +135,7 @@ set handle [open [file join $root cells modulator.sp] r]
 set modulatorText [read $handle]
 close $handle
 lassign [meter::lift $modulatorText modulator \
-             {VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 idle idle idle idle idle idle da db p1 p2} VDD loop] \
+             {VDD 0 INP INN VREFP VREFN VCM IBIAS CK1 CK2 opena kicka clra openb kickb clrb da db p1 p2} VDD loop] \
     loopLines meters
 set meterSaves [lmap pair $meters {format i(%s) [lindex $pair 0]}]
 
@@ -153,9 +153,9 @@ proc progress {tstop stretch} {
 }
 
 # Write the deck
-# The sequencer is clock-gated in normal operation and holds both paths' OPEN, KICK and CLR low, so a
-# tie cell stands in for it here and its idle power comes from a run of its own below. It would double
-# the device count. One tie cell holds all six controls, because each tie cell adds four transistors.
+# The sequencer is clock-gated in normal operation and holds both paths' OPEN, KICK and CLR low, so tie
+# cells stand in for it here and its idle power comes from a run of its own below. It would double the
+# device count.
 set deck [file join $folder modulator.sp]
 set handle [open $deck w]
 puts $handle "mesring modulator at -6 dBFS
@@ -168,7 +168,12 @@ puts $handle "mesring modulator at -6 dBFS
 
 * loop, idle controls and output drivers
 [join $loopLines \n]
-XTIE idle VDD 0 sg13g2_tielo
+XTIE0 opena VDD 0 sg13g2_tielo
+XTIE1 kicka VDD 0 sg13g2_tielo
+XTIE2 clra VDD 0 sg13g2_tielo
+XTIE3 openb VDD 0 sg13g2_tielo
+XTIE4 kickb VDD 0 sg13g2_tielo
+XTIE5 clrb VDD 0 sg13g2_tielo
 XOUTA DOUTA da VDD 0 sg13g2_buf_2
 XOUTB DOUTB db VDD 0 sg13g2_buf_2
 Cdouta DOUTA 0 20f

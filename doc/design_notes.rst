@@ -295,6 +295,11 @@ The Newton iterations were the same within 0.3 %, so the saving, 4 to 7 %, comes
 count alone, less than the 8 % of the devices because the capacitors, sources and matrix solution cost
 the same. Both decks carry the clock points cut to 10 ns.
 
+The bench's six tie cells (four transistors each) were also tried as one tie cell on all six controls.
+Paired 4 us runs gave 92.1 against 93.4 s at tt, 100.5 against 104.2 s at ss_cold and 78.9 against
+76.1 s at ff_hot, within the few percent by which runs sharing the machine differ, so each control
+keeps its own tie cell and route, as it has its own driver in the sequencer.
+
 Comparator bench load
 ---------------------
 
