@@ -291,9 +291,9 @@ early lead 2.886, 3.839 and 2.318 ns at tt, ss_cold and ff_hot, with no skew.
      - 112.8
      - 105.2
 
-The Newton iterations were the same within 0.3 %, so the saving, 4 to 7 %, comes from the device
-count alone, less than the 8 % of the devices because the capacitors, sources and matrix solution cost
-the same. Both decks carry the clock points cut to 10 ns.
+The Newton iterations were the same within 0.3 %, so the saving of 4 to 7 % comes from the device
+count, 8 % lower. Runs that share the machine differ by a few percent (see the tie cells below), so
+the figure is a rough one. Both decks carry the clock points cut to 10 ns.
 
 The bench's six tie cells (four transistors each) were also tried as one tie cell on all six controls.
 Paired 4 us runs gave 92.1 against 93.4 s at tt, 100.5 against 104.2 s at ss_cold and 78.9 against
