@@ -188,7 +188,7 @@ Rows of the specification:
      - Source
    * - Demodulated magnitude error, -6 dBFS at 1.00390625 MHz, 512 samples after 32 (demod_error_typical, demod_error)
      - 0.2 dB at tt, 0.5 dB at every corner
-     - 0.012 dB
+     - 0.010 dB
      - 0.020 dB
      - 0.002 dB
      - modulator
@@ -209,23 +209,23 @@ Rows of the specification:
      - model, parameters from the schematic
    * - Model against transistors, demodulated magnitude (model_agreement)
      - 0.3 dB
-     - 0.022 dB
+     - 0.020 dB
      - 0.014 dB
      - 0.018 dB
      - modulator
      - model and schematic core, no wiring
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
      - 0.995 to 1.005
-     - 0.99853 / 0.99853
-     - 0.99876 / 0.99876
-     - 0.99760 / 0.99759
+     - 0.99849 / 0.99850
+     - 0.99874 / 0.99875
+     - 0.99759 / 0.99757
      - ring
      - schematic core, no wiring
    * - Ringing centre, distance from fs/4 (ring_centre)
      - 1 %
-     - 0.00004 %
-     - 0.00004 %
-     - 0.00019 %
+     - 0.00003 %
+     - 0.00003 %
+     - 0.00028 %
      - ring
      - schematic core, no wiring
    * - Pole radius error abs(r - 1) of the drawn core, worse path (core_pole_radius)
@@ -279,14 +279,14 @@ Rows of the specification:
      - schematic core, no wiring
    * - Supply power, clock generator and sequencer included (power)
      - 220 uW at tt
-     - 150.9 uW
+     - 151.0 uW
      - 116.7 uW
-     - 190.8 uW
+     - 191.1 uW
      - modulator
      - schematic core, no wiring
    * - Supply power, stretch (power_stretch)
      - 120 uW at tt
-     - 150.9 uW, not met
+     - 151.0 uW, not met
      -
      -
      - modulator
@@ -307,14 +307,14 @@ Rows of the specification:
      - stock OpenROAD flow
    * - Worst setup slack, slow and fast corners, 5 % derate (sequencer_setup)
      - at least 0 ns
-     - 198.46 ns
+     - 193.47 ns
      -
      -
      - flow
      - stock OpenROAD flow
    * - Worst hold slack, slow and fast corners, 5 % derate (sequencer_hold)
      - at least 0 ns
-     - 0.186 ns
+     - 0.176 ns
      -
      -
      - flow
@@ -369,14 +369,14 @@ Rows of the design:
      - schematic
    * - Comparator offset sigma, 30 samples (comparator_offset_sigma)
      - 5 mV
-     - 4.26 mV
+     - 4.25 mV
      -
      -
      - comparator
      - schematic
    * - Shortest gap between phi1 and phi2, CK gaps of 0 to 10 ns (clock_nonoverlap)
      - at least 3 ns
-     - 5.32 ns
+     - 5.33 ns
      - 7.49 ns
      - 4.20 ns
      - clockgen
@@ -384,21 +384,21 @@ Rows of the design:
    * - Longest gap between phi1 and phi2 (clock_nonoverlap_max)
      - 12 ns
      - 7.13 ns
-     - 7.52 ns
+     - 7.53 ns
      - 7.71 ns
      - clockgen
      - schematic
    * - Lead of each early phase over its late phase (clock_early_lead)
      - at least 1 ns
      - 2.89 ns
-     - 3.85 ns
+     - 3.84 ns
      - 2.32 ns
      - clockgen
      - schematic
    * - Skew between the two sampling instants (clock_skew)
      - 50 ps
      - 0 ps
-     - 5 ps
+     - 0 ps
      - 0 ps
      - clockgen
      - schematic
@@ -406,7 +406,7 @@ Rows of the design:
 The drawn core measures 336,879 um2 (793.5 x 431.3 um) and is clean in DRC and LVS. The sequencer
 synthesizes to 12 flip-flops and 3 latches in 58 kit cells.
 
-Every figure of the table comes from the clean-clone CI run of commit 8cc7246 (``signoff run``): the drawn core's
+Every figure of the table comes from the clean-clone CI run of commit 0c50a2e (``signoff run``): the drawn core's
 from ``signoff/resonator.toml`` on the current layout (extracted), the others from
 ``signoff/mesring.toml`` (schematic core).
 
@@ -414,7 +414,7 @@ Power
 -----
 
 The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (schematic core,
-no wiring, the CI run of commit 8cc7246). The OTA currents come from
+no wiring, the CI run of commit 0c50a2e). The OTA currents come from
 the ota bench.
 
 .. list-table::
@@ -432,9 +432,9 @@ the ota bench.
      - 58.5 uA
    * - resonator (both OTAs and the switches)
      -
-     - 103.11 uA
+     - 103.13 uA
      - 86.87 uA
-     - 118.31 uA
+     - 118.36 uA
    * - comparators
      -
      - 0.30 uA
@@ -444,12 +444,12 @@ the ota bench.
      -
      - 1.71 uA
      - 1.45 uA
-     - 2.18 uA
+     - 2.16 uA
    * - clock generator
      -
-     - 5.42 uA
-     - 4.38 uA
-     - 7.88 uA
+     - 5.39 uA
+     - 4.35 uA
+     - 7.84 uA
    * - bias
      -
      - 15.06 uA
@@ -457,9 +457,9 @@ the ota bench.
      - 15.10 uA
    * - sequencer, idle
      -
-     - 0.11 uA
-     - 0.07 uA
-     - 0.63 uA
+     - 0.20 uA
+     - 0.13 uA
+     - 0.87 uA
    * - output buffers
      -
      - 0.03 uA
@@ -467,14 +467,14 @@ the ota bench.
      - 0.05 uA
    * - bias, comparators, clock generator, DAC logic and idle sequencer together
      - 25 uA
-     - 22.61 uA
-     - 21.17 uA
-     - 26.19 uA
+     - 22.66 uA
+     - 21.20 uA
+     - 26.37 uA
    * - total supply power
      - 220 uW (stretch 120 uW)
-     - 150.9 uW
+     - 151.0 uW
      - 116.7 uW
-     - 190.8 uW
+     - 191.1 uW
 
 Test mode
 ---------

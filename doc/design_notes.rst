@@ -547,6 +547,69 @@ second clean-clone CI run, of commit 8cc7246 with the bench fixed, passed (SIGNO
 configurations) in 81.4 minutes and 527 minutes of CPU, with the spec group at 66.5 minutes, the faults
 group at 14.6 and the loop decks at 3920, 3823 and 3800 s with the same time points as in the first.
 
+Run of the control latches in the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 0c50a2e (control latches in the sequencer, clock points to 10 ns,
+ring deck at 12 updates) passed, SIGNOFF PASS for both configurations, in 88.7 minutes of wall time and
+582 minutes of CPU, with the faults group at 832 s. The modulator's loop deck took 295,587, 299,524 and
+292,894 time points at tt, ss_cold and ff_hot, 6 % fewer than before, but 4308, 4367 and 4007 s of
+CPU, more than the 3920, 3823 and 3800 s of the run of commit 8cc7246. Every other bench also took 10 to
+38 % more CPU time than in that run for the same or a shorter deck (test mode 1985 against 1646 s, start-up
+928 against 674 s, match 3661 against 3248 s at tt), so the machine ran slower under load in this run,
+and CPU seconds of two CI runs on a shared machine differ by more than the saving measured here.
+
+.. list-table:: CPU seconds in the CI run of commit 0c50a2e, schematic core, no wiring
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - modulator, loop deck
+     - 4308
+     - 4367
+     - 4007
+   * - modulator, with the model's block benches beside the loop
+     - 4745
+     - 4772
+     - 4474
+   * - testmode
+     - 1985
+     - 2083
+     - 1930
+   * - startup
+     - 928
+     - 934
+     - 877
+   * - ring (12 updates of each path)
+     - 540
+     - 565
+     - 351
+   * - model (block benches)
+     - 446
+     - 454
+     - 442
+   * - loop
+     - 441
+     -
+     -
+   * - match, 30 samples
+     - 3661
+     -
+     -
+   * - comparator, 30 samples
+     - 197
+     -
+     -
+   * - clockgen
+     - 90
+     - 87
+     - 95
+
+The ring fault's deck took 779 s and the model fault's block benches 776 s, each stopping at its first
+corner.
+
 Earlier runs
 ~~~~~~~~~~~~
 

@@ -29,14 +29,14 @@ stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it wit
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.012 dB | 0.020 dB | 0.002 dB | modulator, schematic core, no wiring |
+| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.010 dB | 0.020 dB | 0.002 dB | modulator, schematic core, no wiring |
 | Demodulated I and Q, worse component error | 0.5 dB | 0.149 dB | 0.280 dB | 0.092 dB | modulator, schematic core, no wiring |
-| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 150.9 uW | 116.7 uW | 190.8 uW | modulator, schematic core, no wiring |
-| Model against transistors, demodulated magnitude | 0.3 dB | 0.022 dB | 0.014 dB | 0.018 dB | modulator, model and schematic core, no wiring |
+| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.0 uW | 116.7 uW | 191.1 uW | modulator, schematic core, no wiring |
+| Model against transistors, demodulated magnitude | 0.3 dB | 0.020 dB | 0.014 dB | 0.018 dB | modulator, model and schematic core, no wiring |
 | SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.2 dB | 53.4 dB | 55.9 dB | model |
-| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99853 / 0.99853 | 0.99876 / 0.99876 | 0.99760 / 0.99759 | ring, schematic core, no wiring |
+| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99849 / 0.99850 | 0.99874 / 0.99875 | 0.99759 / 0.99757 | ring, schematic core, no wiring |
 | Pole radius error of the drawn core alone, worse path | 0.5 % | 0.214 % | 0.196 % | 0.362 % | core, extracted |
-| Ringing centre, distance from fs/4 | 1 % | 0.00004 % | 0.00004 % | 0.00019 % | ring, schematic core, no wiring |
+| Ringing centre, distance from fs/4 | 1 % | 0.00003 % | 0.00003 % | 0.00028 % | ring, schematic core, no wiring |
 | OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
 | OTA differential phase margin, worst state | 60 deg | 66.5 deg | 71.4 deg | 61.9 deg | ota, schematic |
 | OTA common-mode phase margin | 60 deg | 92.5 deg | 93.3 deg | 91.4 deg | ota, schematic |
@@ -45,11 +45,11 @@ stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it wit
 | Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.6, -0.4 | | | loop, schematic core, no wiring |
 | Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, schematic core, no wiring |
 | Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.54 ns | 1.08 ns | 0.34 ns | comparator, schematic |
-| Comparator offset sigma, 30 samples | 5 mV | 4.26 mV | | | comparator, schematic |
-| Clock non-overlap, least / most | 3 ns / 12 ns | 5.32 / 7.13 ns | 7.49 / 7.52 ns | 4.20 / 7.71 ns | clockgen, schematic |
-| Early phase lead / sampling skew | 1 ns / 50 ps | 2.89 ns / 0 ps | 3.85 ns / 5 ps | 2.32 ns / 0 ps | clockgen, schematic |
+| Comparator offset sigma, 30 samples | 5 mV | 4.25 mV | | | comparator, schematic |
+| Clock non-overlap, least / most | 3 ns / 12 ns | 5.33 / 7.13 ns | 7.49 / 7.53 ns | 4.20 / 7.71 ns | clockgen, schematic |
+| Early phase lead / sampling skew | 1 ns / 50 ps | 2.89 ns / 0 ps | 3.84 ns / 0 ps | 2.32 ns / 0 ps | clockgen, schematic |
 | Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
-| Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 198.5 ns, 0.19 ns | | | flow, stock OpenROAD flow |
+| Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 193.5 ns, 0.18 ns | | | flow, stock OpenROAD flow |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 58 cells | | | `make build` (Yosys) |
 | Drawn core DRC and LVS | clean | clean, 336,879 um2 | | | signoff/resonator.toml |
 
@@ -60,19 +60,19 @@ sampling instants and prints the gap between the two demodulated magnitudes. The
 the OTA testbench in the holding, integrating and clear states of its path. The model's SNDR carries
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
-Every figure above is from the clean-clone CI run of commit 8cc7246 (`signoff run`), whose circuit
+Every figure above is from the clean-clone CI run of commit 0c50a2e (`signoff run`), whose circuit
 and benches are the ones committed, except the drawn core's rows, which come from the same run's
 `signoff/resonator.toml` (extracted), and the sequencer's size from Yosys. Supply current of each block over the 512-sample
 window, from the same modulator runs (schematic):
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Resonator, both OTAs and the switches | 103.11 uA | 86.87 uA | 118.31 uA |
+| Resonator, both OTAs and the switches | 103.13 uA | 86.87 uA | 118.36 uA |
 | Comparators A and B | 0.30 uA | 0.24 uA | 0.41 uA |
-| DAC logic A and B | 1.71 uA | 1.45 uA | 2.18 uA |
-| Clock generator | 5.42 uA | 4.38 uA | 7.88 uA |
+| DAC logic A and B | 1.71 uA | 1.45 uA | 2.16 uA |
+| Clock generator | 5.39 uA | 4.35 uA | 7.84 uA |
 | Bias | 15.06 uA | 15.02 uA | 15.10 uA |
-| Sequencer, idle | 0.11 uA | 0.07 uA | 0.63 uA |
+| Sequencer, idle | 0.20 uA | 0.13 uA | 0.87 uA |
 | Output drivers and tie cells | 0.03 uA | 0.02 uA | 0.05 uA |
 
 ## Use
