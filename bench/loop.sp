@@ -1,5 +1,4 @@
 mesring closed-loop polarity
-.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 
 * Timing

@@ -1,5 +1,4 @@
 mesring path-to-path gain match
-.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 
 * Timing

@@ -1,7 +1,7 @@
 # Model bench
 
 set root [pwd]
-foreach name {numbers wrdata ring blocks model sndr} {
+foreach name {numbers wrdata ring blocks model sndr extracted} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -13,6 +13,12 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VF
     }
 }
 set folder $env(SIGNOFF_DIR)
+
+# The ring deck among the block benches simulates the drawn core, extracted
+if {[catch {extracted::require_file $env(SIGNOFF_NETLIST) resonator} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
 set seed 1
 if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
     set seed $env(SIGNOFF_SEED)

@@ -1,7 +1,7 @@
 # Modulator bench
 
 set root [pwd]
-foreach name {numbers wrdata demod stream supply meter ring blocks model cost} {
+foreach name {numbers wrdata demod stream supply meter ring blocks model cost extracted} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -118,16 +118,15 @@ for {set step 0} {$step < 720} {incr step} {
 set tonePhase $best
 puts "modulator: tone phase $tonePhase deg, $periods periods"
 
-# Include the parent cells that the netlist does not define
+# The drawn core comes from the netlist, extracted; the modulator above it from its schematic
 set handle [open $env(SIGNOFF_NETLIST) r]
 set netlist [read $handle]
 close $handle
-set parents {}
-foreach {cell path} [list resonator cells/resonator.sp modulator cells/modulator.sp] {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
-        lappend parents ".include [file join $root $path]"
-    }
+if {[catch {extracted::require $netlist resonator} message]} {
+    puts stderr "modulator: $message"
+    exit 1
 }
+set parents [list ".include [file join $root cells modulator.sp]"]
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # Place the loop's blocks at the top, each on a metered supply

@@ -1,5 +1,4 @@
 mesring free-ringing resonator, loop open
-.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 
 * Timing

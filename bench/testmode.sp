@@ -1,5 +1,4 @@
 mesring test mode
-.include $ROOT/cells/resonator.sp
 .include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp

@@ -3,10 +3,10 @@
 # The drawn core splits its wide devices into fingers, and Magic extracts each finger as a device of its own:
 # 374 transistor instances against the schematic's 248, which costs the whole-circuit transient 1.44 times its
 # CPU time. Fingers that share gate, bulk, drain and source (in either order) and have the same model, w, l and
-# other sizes become one instance with m = N. The kit's MOS subcircuit passes m to the PSP model as its
-# multiplier and divides the mismatch by sqrt(m*w*l), so the merged instance has the fingers' current, their
-# total junction area and perimeter (as, ad, ps and pd are the fingers' mean, each multiplied by m) and their
-# mismatch. Every other line passes unchanged.
+# other sizes become one instance in the kit's multi-finger form, as a schematic writes it: w is the fingers'
+# total, ng their count, and as, ad, ps and pd their totals. The kit's MOS subcircuit passes w and nf = ng to
+# PSP, takes as and ad as given when they are non-zero, and divides the mismatch by sqrt(m*w*l), so the merged
+# instance has the fingers' geometry, junctions and mismatch. Every other line passes unchanged.
 
 namespace eval ::parallel {}
 
@@ -189,11 +189,15 @@ proc ::parallel::merged {members} {
         }
         return [join $words]
     }
-    # Total multiplier, and each junction size as the mean over the multiplied fingers
-    set total 0.0
+    # Fingers, width and junctions summed over the multiplied members
+    set fingers 0.0
+    set width 0.0
     foreach member $members {
         set p [dict get $member params]
-        set total [expr {$total + ([dict exists $p m] ? [number [dict get $p m]] : 1.0)}]
+        set m [expr {[dict exists $p m] ? [number [dict get $p m]] : 1.0}]
+        set ng [expr {[dict exists $p ng] ? [number [dict get $p ng]] : 1.0}]
+        set fingers [expr {$fingers + $m * $ng}]
+        set width [expr {$width + $m * [number [dict get $p w]]}]
     }
     foreach key {as ad ps pd} {
         set sum 0.0
@@ -210,10 +214,15 @@ proc ::parallel::merged {members} {
             error "parallel: $key is on some of the parallel fingers of [dict get $first name] and not on others"
         }
         if {$have} {
-            dict set params $key [format %.6g [expr {$sum / $total}]]
+            dict set params $key [format %.6g $sum]
         }
     }
-    dict set params m [format %.6g $total]
+    if {abs($fingers - round($fingers)) > 1e-9} {
+        error "parallel: the fingers of [dict get $first name] add up to [format %g $fingers], no whole number"
+    }
+    dict set params w [format %.6g $width]
+    dict set params ng [expr {round($fingers)}]
+    dict unset params m
     set words [list [dict get $first name] [dict get $first drain] [dict get $first gate] \
                    [dict get $first source] [dict get $first bulk] [dict get $first model]]
     dict for {key value} $params {

@@ -1,7 +1,7 @@
 # Bench post-processing
 
 set here [file dirname [file normalize [info script]]]
-foreach name {numbers wrdata ring match loop settle testmode} {
+foreach name {numbers wrdata ring match loop settle testmode extracted} {
     source [file join $here $name.tcl]
 }
 
@@ -17,6 +17,14 @@ if {[llength $argv] != 1 || ![info exists env(SIGNOFF_DIR)]} {
     exit 2
 }
 set folder $env(SIGNOFF_DIR)
+
+# The benches that place the whole circuit simulate the drawn core, extracted
+if {[lindex $argv 0] in {ring match loop startup testmode}} {
+    if {[catch {extracted::require_file [file join $folder cells.spice] resonator} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}
 
 switch -- [lindex $argv 0] {
     ring {
