@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings clock-gaps layout extracted layout-png plots
+.PHONY: all deps build test check main signoff clean switch-sweep gmin crossings mismatch clock-gaps layout extracted layout-png plots
 
 all: build
 
@@ -85,6 +85,11 @@ switch-sweep:
 gmin: build
 	$(SIGNOFF) sim $(CONFIG) ota --corner tt --out build/gmin
 	SIGNOFF_DIR=build/gmin/spec/ota/tt tclsh tcl/ota_gmin.tcl --check
+
+# Run the whole modulator at tt on the drawn core with three fixed mismatch seeds, about 80 minutes
+mismatch: build
+	-$(SIGNOFF) sim mismatch/modulator.toml modulator -j $${JOBS:-3} --out build/mismatch
+	@cat build/mismatch/spec/table.md
 
 # Run the block benches at the crossings of the ranges and tabulate them in the design notes
 crossings: build
