@@ -1,7 +1,7 @@
 # Model bench
 
 set root [pwd]
-foreach name {numbers wrdata ring blocks model sndr extracted} {
+foreach name {numbers wrdata ring match blocks model sndr extracted} {
     source [file join $root tcl $name.tcl]
 }
 
@@ -40,36 +40,45 @@ if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEA
     puts stderr "model: $blockValues"
     exit 1
 }
+if {[catch {blocks::pathMismatch [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
+                $env(SIGNOFF_NETLIST) $stdcells} mismatch]} {
+    puts stderr "model: $mismatch"
+    exit 1
+}
 set blockSeconds [expr {([clock milliseconds] - $started) / 1000.0}]
 puts "model: block benches took $blockSeconds s"
 
-# Take the path mismatch at the specification's 3-sigma limit, as a worst case
-set values [dict merge $blockValues [dict create vfs $env(SIGNOFF_VFS) mismatch_pct 0.5 seed $seed]]
-
-# Run the model
+# Run the model with the sampled path mismatch, and again at the specification's 3-sigma limit
 set instants {}
 for {set m 0} {$m < $count} {incr m} {
     lappend instants [expr {$m * 250e-9}]
 }
 set inputs [model::tone $instants $amplitude $frequency 0.0]
-set started [clock milliseconds]
-if {[catch {model::stream [file join $folder model] $root $values $inputs} bits]} {
-    puts stderr "model: $bits"
-    exit 1
-}
-puts "model: $count decisions in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+set results {}
+foreach {name pct} [list sampled $mismatch limit 0.5] {
+    set values [dict merge $blockValues [dict create vfs $env(SIGNOFF_VFS) mismatch_pct $pct seed $seed]]
+    set started [clock milliseconds]
+    if {[catch {model::stream [file join $folder model_$name] $root $values $inputs} bits]} {
+        puts stderr "model: $bits"
+        exit 1
+    }
+    puts "model: $count decisions with $pct % path mismatch in [expr {([clock milliseconds] - $started) / 1000.0}] s"
 
-# Measure the band
-if {[catch {sndr::bitstream $bits} result]} {
-    puts stderr "model: $result"
-    exit 1
+    # Measure the band
+    if {[catch {sndr::bitstream $bits} result]} {
+        puts stderr "model: $result"
+        exit 1
+    }
+    dict set results $name $result
 }
+set values [dict merge $blockValues [dict create mismatch_pct $mismatch]]
 
 puts "model: the thermal noise is an estimate, from .noise of the OTA and its switches in the integrating\
       phase plus the sampled kT/C, because ngspice has no periodic noise analysis and its devices are\
       silent in transient"
-puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
-puts [format "signal_mhz = %.6f" [expr {[dict get $result signal_hz] / 1e6}]]
+puts [format "sndr_db = %.3f" [dict get $results sampled sndr_db]]
+puts [format "sndr_mismatch_limit_db = %.3f" [dict get $results limit sndr_db]]
+puts [format "signal_mhz = %.6f" [expr {[dict get $results sampled signal_hz] / 1e6}]]
 puts [format "gain_db = %.3f" [dict get $values gain_db]]
 puts [format "radius_a = %.6f" [dict get $values radius_a]]
 puts [format "radius_b = %.6f" [dict get $values radius_b]]

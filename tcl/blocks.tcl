@@ -144,3 +144,49 @@ proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}
                 noise_sampled_uv [expr {$sampled * 1e6}] \
                 noise_uv [expr {$noise * 1e6}]]
 }
+
+# Turn a corner's header into the same corner with the kit's mismatch sections
+# Each MOS, resistor, capacitor and HBT section takes its _mismatch twin; the diodes have none. The
+# header's own seed stays, so that the sample is a fixed one.
+proc ::blocks::mismatchHeader {text} {
+    set out {}
+    set mos 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\.lib\s+\S+\s+)(mos|res|cap|hbt)_(\S+?)\s*$} $line -> head kind section]} {
+            if {[string match -nocase *_stat $section]} {
+                error "blocks: the header already draws process statistics: $line"
+            }
+            if {![string match -nocase *_mismatch $section]} {
+                set line "$head${kind}_${section}_mismatch"
+            }
+            if {[string equal -nocase $kind mos]} {
+                incr mos
+            }
+        }
+        lappend out $line
+    }
+    if {$mos == 0} {
+        error "blocks: the header selects no MOS section"
+    }
+    if {![regexp -nocase -line {^\.options?\s+.*\mseed\s*=\s*\d+} $text]} {
+        error "blocks: the header sets no seed"
+    }
+    return [join $out \n]
+}
+
+# Path mismatch of one fixed-seed sample of the match bench at the corner, in percent
+proc ::blocks::pathMismatch {folder root header netlist stdcells} {
+    puts "blocks: match bench, one mismatch sample"
+    set matchFolder [file join $folder match]
+    file mkdir $matchFolder
+    set sampled [file join $matchFolder header.spice]
+    set handle [open $sampled w]
+    puts $handle [mismatchHeader [slurp $header]]
+    close $handle
+    set text [deck [slurp [file join $root bench match.sp]] $root $sampled $netlist $stdcells]
+    simulate $matchFolder match $text
+    set data [wrdata::read [file join $matchFolder match.txt]]
+    set figures [match::figures [wrdata::column $data xin] [wrdata::column $data va] \
+                     [wrdata::column $data vb]]
+    return [dict get $figures gain_mismatch_pct]
+}

@@ -48,4 +48,28 @@ test sampled-noise {6 kT/C on 1 pF at 27 C is 157.7 uV, less when cold} -body {
         [expr {[blocks::sampledNoise -20] < [blocks::sampledNoise 85]}]
 } -result {157.7 1}
 
+set ::header "* ss_cold\n.lib /k/cornerMOSlv.lib mos_ss\n.lib /k/cornerMOShv.lib mos_ss\n.lib /k/cornerRES.lib res_wcs\n.lib /k/cornerCAP.lib cap_wcs\n.lib /k/cornerHBT.lib hbt_wcs\n.lib /k/cornerDIO.lib dio_ss\n.option seed=1 \n.temp -20"
+
+test mismatch-header {each MOS, resistor, capacitor and HBT section takes its mismatch twin, the diodes and seed stay} -body {
+    split [blocks::mismatchHeader $::header] \n
+} -result {{* ss_cold} {.lib /k/cornerMOSlv.lib mos_ss_mismatch} {.lib /k/cornerMOShv.lib mos_ss_mismatch} {.lib /k/cornerRES.lib res_wcs_mismatch} {.lib /k/cornerCAP.lib cap_wcs_mismatch} {.lib /k/cornerHBT.lib hbt_wcs_mismatch} {.lib /k/cornerDIO.lib dio_ss} {.option seed=1 } {.temp -20}}
+
+test mismatch-header-typical {a typical header maps to the typical twins, and a mismatch header stays as it is} -body {
+    set typical "* tt\n.lib /k/cornerMOSlv.lib mos_tt\n.lib /k/cornerRES.lib res_typ\n.option seed=3"
+    list [blocks::mismatchHeader $typical] [blocks::mismatchHeader [blocks::mismatchHeader $typical]]
+} -result [list "* tt\n.lib /k/cornerMOSlv.lib mos_tt_mismatch\n.lib /k/cornerRES.lib res_typ_mismatch\n.option seed=3" \
+               "* tt\n.lib /k/cornerMOSlv.lib mos_tt_mismatch\n.lib /k/cornerRES.lib res_typ_mismatch\n.option seed=3"]
+
+test mismatch-header-no-mos {a header with no MOS section fails} -body {
+    blocks::mismatchHeader "* tt\n.lib /k/cornerRES.lib res_typ\n.option seed=1"
+} -returnCodes error -result {blocks: the header selects no MOS section}
+
+test mismatch-header-no-seed {a header with no seed fails} -body {
+    blocks::mismatchHeader "* tt\n.lib /k/cornerMOSlv.lib mos_tt"
+} -returnCodes error -result {blocks: the header sets no seed}
+
+test mismatch-header-stat {a header that already draws process statistics fails} -body {
+    blocks::mismatchHeader "* tt\n.lib /k/cornerMOSlv.lib mos_tt_stat\n.option seed=1"
+} -returnCodes error -result {blocks: the header already draws process statistics: .lib /k/cornerMOSlv.lib mos_tt_stat}
+
 cleanupTests
