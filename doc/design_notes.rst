@@ -813,6 +813,15 @@ too. The multiplier form is what trips the ramp at ss_cold. The summed form chan
 terms of the fingers a little (one 12u device in place of twelve 1u ones) and has not run longer than
 this; it is the next attempt for the whole-circuit benches.
 
+The merge now writes each group in the kit's own multi-finger form, as the schematic does: one instance
+with w the fingers' total, ng their count, and as, ad, ps and pd their totals (``w=12u l=2u ng=12`` for
+the twelve-finger mirror). The kit's MOS subcircuit passes w and nf = ng to PSP, so that is twelve fingers
+of 1 um, the drawn geometry, and it takes as and ad as given when they are non-zero. LVS matches the
+merged netlist (``signoff run signoff/resonator.toml``, SIGNOFF PASS). With it the 4 us modulator deck at
+ss_cold passed the supply ramp and ran to its end (83 s of analysis, ``signoff sim`` with 6 periods,
+which then fails on its decision count as such a short run must), where the m = N form had stopped at
+0.627 us. The whole-circuit benches therefore simulate the extracted core again.
+
 Start-up on the extracted core
 ------------------------------
 
