@@ -47,23 +47,29 @@ set lines [split [blocks::slurp [file join $root bench ota_drawn.sp]] \n]
 set deck [join [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
                     ".include $opened" {*}[lrange $lines 1 end]] \n]
 
+# Pass on the deck's progress lines, and its figures when asked
+proc report {output figures} {
+    foreach line [split $output \n] {
+        set line [string trim $line \"]
+        if {[string match "ota: *" $line] || ($figures && [regexp {^\w+ = \S+$} $line])} {
+            puts $line
+        }
+    }
+}
+
 # Run ngspice
-# A run that fails or stops early prints no figure.
+# A run that fails or stops early prints its progress and no figure.
 puts "ota: running ngspice in $folder"
 set started [clock milliseconds]
 if {[catch {blocks::simulate $folder ota $deck} output]} {
+    if {[file exists [file join $folder ota.log]]} {
+        report [blocks::slurp [file join $folder ota.log]] 0
+    }
     puts stderr "ota: $output"
     exit 1
 }
 puts [format "ota: ngspice took %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
-
-# Pass on the progress lines and the figures
-foreach line [split $output \n] {
-    set line [string trim $line \"]
-    if {[string match "ota: *" $line] || [regexp {^\w+ = \S+$} $line]} {
-        puts $line
-    }
-}
+report $output 1
 
 # Compare the operating points at the two gmin values
 if {[catch {
