@@ -70,6 +70,9 @@ if {[catch {blocks::simulate $folder ota $deck} output]} {
 }
 puts [format "ota: ngspice took %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
 report $output 1
+if {[regexp -line {^\W*ota: refusing to measure} $output]} {
+    exit 1
+}
 
 # Compare the operating points at the two gmin values
 if {[catch {
