@@ -672,6 +672,35 @@ Clock gaps
 ``make clock-gaps`` runs the ``testmode`` bench at tt with CK2-to-CK1 gaps of 0, 5 and 10 ns. It read 64
 of 64 decisions at each gap (schematic).
 
+Whole modulator under mismatch
+------------------------------
+
+``make mismatch`` runs the modulator bench at tt on the drawn core, extracted, with three fixed mismatch
+seeds (``mismatch/modulator.toml``, the kit's mismatch sections, seeds 1 to 3). Its run of commit
+be0e175, before the phase lines were shielded, met every row in every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - demodulated magnitude error (dB)
+     - 0.0235
+     - 0.0306
+   * - demodulated I and Q, the worse (dB)
+     - 0.2035
+     - 0.2078
+   * - model, with no mismatch, against the transistors (dB)
+     - 0.0127
+     - 0.0593
+   * - supply power (uW)
+     - 162.4
+     - 168.6
+
+Each sample's loop deck took about 4130 s of CPU with 303,000 to 305,000 time points, three samples
+sharing the machine with other runs.
+
 Mismatch samples that stop
 --------------------------
 
