@@ -61,7 +61,12 @@ proc via_at {layer x y} {
 # The OTA's output gates float on the level-shift capacitors, so every femtofarad on them divides the
 # second stage's drive, and one to its own output is negative feedback. They run next to VDD, away from
 # the outputs.
+# Phases and switch controls come before everything else, so that their stubs from the blocks below stay
+# short, and a VSS shield separates them from the first inner net (proc shielded).
 proc rank {net} {
+    if {[net_class $net] eq "switched"} {
+        return -1
+    }
     switch -regexp -- $net {
         {^OUT[AB]?P$} {return 0}
         {^VSS$} {return 1}
@@ -79,10 +84,76 @@ proc rank {net} {
     }
 }
 
-# Summing nodes, the top plates that join them and the output gates keep a free track on either side
+# Summing nodes, the top plates that join them, the output gates, the CMFB control and the bias keep a
+# free track on either side
 proc spaced {net} {
+    if {[regexp {^(ctrl|IB[AB]?)$} $net]} {
+        return 1
+    }
     set order [rank $net]
     return [expr {$order == 6 || ($order >= 8 && $order <= 12)}]
+}
+
+# Class of a net for shielding: switched (phases and switch controls), quiet (supplies and shields), or
+# inner
+proc net_class {net} {
+    if {[string match shield* $net] || $net eq "VSS" || $net eq "VDD"} {
+        return quiet
+    }
+    if {[regexp {^(P[12]E?|(SUM|INPUT|MID|POS|NEG|RESET)[AB])B?$} $net]} {
+        return switched
+    }
+    return inner
+}
+
+# Insert a VSS shield wherever a switched net and an inner net would be neighbours. Each shield gets a
+# name of its own. previous is the class of the track just before the list.
+proc shielded {nets {previous quiet}} {
+    global shield_count
+    set result {}
+    foreach net $nets {
+        set class [net_class $net]
+        if {[lsort [list $previous $class]] eq {inner switched}} {
+            lappend result shield[incr shield_count]
+        }
+        lappend result $net
+        set previous $class
+    }
+    return $result
+}
+
+# Stop if a switched track or spine has an inner one beside it with no quiet one between
+# Each wire is {net position low high}, across the wires' direction and along it.
+proc check_shields {block what wires limit} {
+    foreach wire $wires {
+        lassign $wire net position low high
+        if {[net_class $net] ne "switched"} {
+            continue
+        }
+        foreach other $wires {
+            lassign $other near near_position near_low near_high
+            if {[net_class $near] ne "inner" || abs($near_position - $position) > $limit} {
+                continue
+            }
+            set from [expr {max($low, $near_low)}]
+            set to [expr {min($high, $near_high)}]
+            if {$from >= $to} {
+                continue
+            }
+            set covered 0
+            foreach shield $wires {
+                lassign $shield quiet quiet_position quiet_low quiet_high
+                if {[net_class $quiet] eq "quiet" && $quiet_low <= $from && $quiet_high >= $to &&
+                        ($quiet_position - $position) * ($quiet_position - $near_position) < 0} {
+                    set covered 1
+                    break
+                }
+            }
+            if {!$covered} {
+                error "$block: $what of $net lies beside $near from [expr {$from / 200.0}] to [expr {$to / 200.0}] um"
+            }
+        }
+    }
 }
 
 proc by_rank {a b} {
@@ -210,6 +281,14 @@ proc inst_item {item} {
         }
         lappend pins [list [dict get $map $port] $x [dict get $block height] up m4]
     }
+
+    # Carry the block's shields on to the VSS track, between its port stubs
+    foreach x [dict get $block shields] {
+        if {$transform eq "h"} {
+            set x [expr {$width - $x}]
+        }
+        lappend pins [list VSS $x [dict get $block height] up m4]
+    }
     set origin [expr {$transform eq "h" ? $width : 0}]
     return [dict create cell $cell left 0 right $width bottom 0 top [dict get $block height] \
                 lift 0 origin $origin transform $transform pins $pins tap none]
@@ -325,6 +404,9 @@ proc build_block {name rows exports} {
             dict lappend slots [spine_slot $name $net] $net
         }
     }
+    dict for {slot nets} $slots {
+        dict set slots $slot [shielded $nets]
+    }
 
     # Lay each row out along x
     set layouts {}
@@ -375,6 +457,9 @@ proc build_block {name rows exports} {
     set row_index 0
     set bases {}
     set shared {}
+    set shields {}
+    set previous quiet
+    set before {}
     array unset track
     foreach layout $layouts {
         foreach side {0 1} {
@@ -385,18 +470,51 @@ proc build_block {name rows exports} {
             }
             if {$side == 0} {
                 set y [expr {$y + 200}]
+            } else {
+                set previous quiet
+                set before {}
             }
+
+            # Share twins' tracks, then shield, carrying the last track of the channel below across
+            set order {}
             foreach net $nets {
                 set twin [twin_of $name $net]
                 if {$twin ne "" && [lsearch -exact $nets $twin] >= 0} {
-                    set track($which,$net) $track($which,$twin)
                     lappend shared [list $which $net $twin]
-                    continue
+                } else {
+                    lappend order $net
                 }
+            }
+            set order [shielded $order $previous]
+            if {[llength $order] > 0} {
+                set previous [net_class [lindex $order end]]
+            }
+            set index 0
+            foreach net $order {
+                set keys [list $which,$net]
+                foreach pair $shared {
+                    if {[lindex $pair 0] == $which && [lindex $pair 2] eq $net} {
+                        lappend keys $which,[lindex $pair 1]
+                    }
+                }
+                if {[string match shield* $net]} {
+                    set after {}
+                    set next [lindex $order [expr {$index + 1}]]
+                    foreach pair $shared {
+                        if {[lindex $pair 0] == $which && [lindex $pair 2] eq $next} {
+                            lappend after $which,[lindex $pair 1]
+                        }
+                    }
+                    lappend shields [list $which,$net [concat $before $which,$next $after]]
+                }
+                set before $keys
+                incr index
                 if {[spaced $net]} {
                     incr y $track_pitch
                 }
-                set track($which,$net) $y
+                foreach key $keys {
+                    set track($key) $y
+                }
                 incr y $track_pitch
                 if {[spaced $net]} {
                     incr y $track_pitch
@@ -462,28 +580,68 @@ proc build_block {name rows exports} {
     # Spines in their slots
     set right [expr {$width + $spine_margin}]
     set ports [dict create]
+    set spines {}
+    set top_shields {}
     dict for {slot nets} $slots {
         if {$slot eq "right"} {
             set x $right
         } else {
             set x [expr {$slot_x($slot) + $spine_margin}]
         }
+        set index 0
         foreach net $nets {
             if {[spaced $net]} {
                 incr x $spine_pitch
             }
+
+            # A shield spans both its neighbours and lands on the nearest VSS track
             set ys {}
-            foreach which [dict get $channels_of $net] {
-                lappend ys $track($which,$net)
-                lappend spans($which,$net) $x
-                via_at via3 $x $track($which,$net)
+            if {[string match shield* $net]} {
+                foreach neighbour [list [lindex $nets [expr {$index - 1}]] [lindex $nets [expr {$index + 1}]]] {
+                    lassign [spine_extent $neighbour $channels_of $exports $height] low high
+                    lappend ys $low $high
+                }
+                set nearest ""
+                foreach which [dict get $channels_of VSS] {
+                    set y $track($which,VSS)
+                    set distance [expr {max([tcl::mathfunc::min {*}$ys] - $y, $y - [tcl::mathfunc::max {*}$ys], 0)}]
+                    if {$nearest eq "" || $distance < $best} {
+                        set nearest $which
+                        set best $distance
+                    }
+                }
+                lappend ys $track($nearest,VSS)
+                lappend spans($nearest,VSS) $x
+                via_at via3 $x $track($nearest,VSS)
+            } else {
+                foreach which [dict get $channels_of $net] {
+                    lappend ys $track($which,$net)
+                    lappend spans($which,$net) $x
+                    via_at via3 $x $track($which,$net)
+                }
+            }
+
+            # VSS also takes every shield track
+            if {$net eq "VSS"} {
+                foreach shield $shields {
+                    set key [lindex $shield 0]
+                    lappend ys $track($key)
+                    lappend spans($key) $x
+                    via_at via3 $x $track($key)
+                }
             }
             set top [tcl::mathfunc::max {*}$ys]
             if {[lsearch -exact $exports $net] >= 0} {
                 set top $height
                 dict set ports $net $x
             }
-            paint_rect m4 [expr {$x - 30}] [expr {[tcl::mathfunc::min {*}$ys] - 30}] [expr {$x + 30}] [expr {$top + 30}]
+            if {$top == $height && [string match shield* $net]} {
+                lappend top_shields $x
+            }
+            set bottom [tcl::mathfunc::min {*}$ys]
+            paint_rect m4 [expr {$x - 30}] [expr {$bottom - 30}] [expr {$x + 30}] [expr {$top + 30}]
+            lappend spines [list $net $x [expr {$bottom - 30}] [expr {$top + 30}]]
+            incr index
             incr x $spine_pitch
             if {[spaced $net]} {
                 incr x $spine_pitch
@@ -495,6 +653,17 @@ proc build_block {name rows exports} {
     }
     if {[dict exists $slots right]} {
         set width [expr {max($width, $right) - $spine_pitch + $spine_margin}]
+    }
+
+    # Shield tracks cover their neighbours
+    foreach shield $shields {
+        lassign $shield key neighbours
+        foreach neighbour $neighbours {
+            if {[info exists spans($neighbour)]} {
+                set xs $spans($neighbour)
+                lappend spans($key) {*}$xs [expr {[tcl::mathfunc::min {*}$xs] + 100}]
+            }
+        }
     }
 
     # Check that the two paths' twins on a shared track stay apart
@@ -509,6 +678,7 @@ proc build_block {name rows exports} {
 
     # Tracks, with a label naming each inner net once
     set named {}
+    set wires {}
     foreach key [lsort [array names spans]] {
         set xs $spans($key)
         set y $track($key)
@@ -516,12 +686,20 @@ proc build_block {name rows exports} {
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 50, $left + 200)}]
         paint_rect m3 $left [expr {$y - 20}] $right [expr {$y + 20}]
         set net [lindex [split $key ,] 1]
+        lappend wires [list $net $y $left $right]
+        if {[string match shield* $net]} {
+            continue
+        }
         if {[lsearch -exact $exports $net] < 0 && [lsearch -exact $named $net] < 0} {
             box values ${left}i [expr {$y - 20}]i [expr {$left + 40}]i [expr {$y + 20}]i
             label $net c metal3
             lappend named $net
         }
     }
+
+    # Check the shields: tracks within 3 um, spines within 2 um
+    check_shields $name track $wires 600
+    check_shields $name spine $spines 400
 
     # Port labels at the top of each spine
     set index 1
@@ -535,8 +713,22 @@ proc build_block {name rows exports} {
         port make $index
         incr index
     }
-    set blocks($name) [dict create width $width height [expr {$height + 30}] ports $ports]
+    set blocks($name) [dict create width $width height [expr {$height + 30}] ports $ports shields $top_shields]
     puts "layout: $name is [expr {$width / 200.0}] um by [expr {$height / 200.0}] um"
+}
+
+# Lowest and highest point of a net's spine
+proc spine_extent {net channels_of exports height} {
+    upvar 1 track track
+    set ys {}
+    foreach which [dict get $channels_of $net] {
+        lappend ys $track($which,$net)
+    }
+    set top [tcl::mathfunc::max {*}$ys]
+    if {[lsearch -exact $exports $net] >= 0} {
+        set top $height
+    }
+    return [list [tcl::mathfunc::min {*}$ys] $top]
 }
 
 # Spines that a slot holds, counting the free places around summing nodes
