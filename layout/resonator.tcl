@@ -256,16 +256,18 @@ proc mos_item {item} {
                 top [expr {$y2 + $lift}] lift $lift pins $pins patches $patches tap $type]
 }
 
+# Capacitor item: {cap side top bottom ?h?}, where h flips the unit and its pins about its centre
 proc cap_item {item} {
-    lassign $item kind side top bottom
+    lassign $item kind side top bottom flip
     set cell [device_cell cap_cmim [list w $side l $side]]
     set half [expr {[u $side] / 2}]
     set plate [expr {$half + 120}]
     set lift $plate
-    set pins [list [list $bottom [expr {-$plate + 100}] [expr {$lift - $plate + 40}] down m5] \
-                  [list $top [expr {$half - 40 - 180}] [expr {$lift - $half + 200}] down m6]]
+    set sign [expr {$flip eq "h" ? -1 : 1}]
+    set pins [list [list $bottom [expr {$sign * (-$plate + 100)}] [expr {$lift - $plate + 40}] down m5] \
+                  [list $top [expr {$sign * ($half - 40 - 180)}] [expr {$lift - $half + 200}] down m6]]
     return [dict create cell $cell left -$plate right $plate bottom 0 top [expr {2 * $plate}] \
-                lift $lift pins $pins tap none]
+                lift $lift flip $flip pins $pins tap none]
 }
 
 # Instance item: {inst cell transform {port net ...}}
@@ -405,7 +407,11 @@ proc build_block {name rows exports} {
         }
     }
     dict for {slot nets} $slots {
-        dict set slots $slot [shielded $nets]
+        set nets [shielded $nets]
+        if {[mirrored_slot $name $slot]} {
+            set nets [lreverse $nets]
+        }
+        dict set slots $slot $nets
     }
 
     # Lay each row out along x
@@ -466,7 +472,7 @@ proc build_block {name rows exports} {
             set which [expr {2 * $row_index + $side}]
             set nets {}
             if {[info exists channel($which)]} {
-                set nets [lsort -command by_rank [lsort -unique $channel($which)]]
+                set nets [channel_order $name [lsort -unique $channel($which)]]
             }
             if {$side == 0} {
                 set y [expr {$y + 200}]
@@ -542,7 +548,8 @@ proc build_block {name rows exports} {
             if {[dict exists $info transform]} {
                 place [dict get $info cell] [expr {$x + [dict get $info origin]}] $base [dict get $info transform]
             } elseif {[dict get $info cell] ne ""} {
-                place [dict get $info cell] $x [expr {$base + [dict get $info lift]}]
+                set flip [expr {[dict exists $info flip] ? [dict get $info flip] : ""}]
+                place [dict get $info cell] $x [expr {$base + [dict get $info lift]}] $flip
             }
             if {[dict exists $info patches]} {
                 foreach patch [dict get $info patches] {
@@ -779,6 +786,34 @@ proc spine_slot {block net} {
     return right
 }
 
+# Order of the tracks in a channel
+# In the array, a channel is the mirror image of itself about its VSS track, with paths A and B swapped:
+# path A's top plates and summing nodes, path B's bottom plates and outputs, VSS, path A's outputs and
+# bottom plates, and path B's top plates and summing nodes. The other path's group then separates each
+# path's bottom plates from its top plates.
+proc channel_order {block nets} {
+    set nets [lsort -command by_rank $nets]
+    if {$block ne "resonator_array"} {
+        return $nets
+    }
+    set groups [dict create]
+    foreach group {A,top A,bottom B,top B,bottom ,bottom} {
+        dict set groups $group {}
+    }
+    foreach net $nets {
+        set group [expr {[rank $net] >= 8 ? "top" : "bottom"}]
+        dict lappend groups [path_of $net],$group $net
+    }
+    return [concat [lreverse [dict get $groups A,top]] [lreverse [dict get $groups B,bottom]] \
+                [dict get $groups ,bottom] [dict get $groups A,bottom] [dict get $groups B,top]]
+}
+
+# Path B's spines stand in the mirror image of path A's order, so that each net's tracks have the same
+# length in both paths
+proc mirrored_slot {block slot} {
+    return [expr {($block eq "resonator" && $slot eq "B") || ($block eq "resonator_array" && $slot eq "right")}]
+}
+
 # MOS item from the size table
 proc ota_mos {type key d g s} {
     global size
@@ -848,6 +883,7 @@ proc ota_rows {} {
 
 # Array of unit capacitors: 4 by 8 active units in a ring of dummies
 # Each group's units are point-symmetric about the centre, and paths A and B alternate like a chessboard.
+# The right half is flipped, so that path B's units and their pins are the mirror image of path A's.
 proc array_rows {} {
     global cap_unit array_gap
     set pairs {
@@ -879,7 +915,7 @@ proc array_rows {} {
             } else {
                 set nets {VSS VSS}
             }
-            lappend items [list cap $cap_unit {*}$nets]
+            lappend items [list cap $cap_unit {*}$nets [expr {$column >= 4 ? "h" : ""}]]
         }
         lappend rows [list $array_gap [concat [list [list slot A]] $items]]
     }
