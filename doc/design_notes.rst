@@ -863,6 +863,93 @@ bench keeps its 1 ns step. The cause of the step in the drawn core (the sense ca
 first suspect) is not found yet. In the CI run on the extracted core (see Drawn resonator core) the
 start-up took 1, 4 and 3.5 us at tt, ss_cold and ff_hot, within the row's 8 us.
 
+Phase lines in the drawn core
+-----------------------------
+
+On the extracted core the outputs' common mode stepped by 15.6 mV (path A) and 15.8 mV (path B) between
+phases at tt. The step is the mean common mode of the even samples less that of the odd samples after
+7 us, from the start-up bench's record. Cause: the phases, the bias and the CMFB control shared the
+layout script's default rank, so ties fell to name order. That put the CMFB control spine beside P2B in
+the OTA and the bias beside P1. Fix: the phases and the path switch controls (SUM, INPUT, MID, POS, NEG,
+RESET and their complements) are ranked first in every channel and slot, a VSS shield track or spine
+stands between them and any inner net and goes on between the OTA's port stubs in the core, and the
+CMFB control and the bias keep free tracks. The layout script stops if a switched track lies within
+3 um, or a switched spine within 2 um, of an inner one with no supply wire between them (with the
+shields left out it stops on the spine of P2 beside OUTP). Extracted couplings, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Before (fF)
+     - After (fF)
+   * - P1 to IBA
+     - 17.61
+     - 0.07
+   * - P2 to IBB
+     - 15.69
+     - 0.11
+   * - P1 to IBB
+     - 3.27
+     - 0.11
+   * - P1B to ctrl of OTA B, P2B to ctrl of OTA A
+     - 5.80
+     - 0.06
+   * - P1 to ctrl of OTA B, P2 to ctrl of OTA A
+     - 2.02
+     - 0.06
+   * - INPUTA to IBA, INPUTB to IBB
+     - 8.65, 8.63
+     - 0.00, 0.03
+   * - P1, P1B, P2, P2B to all inner nets
+     - 32.6, 11.9, 25.3, 16.7
+     - 6.3, 5.6, 6.2, 5.6
+
+The summing-node couplings did not move (sumap to OUTAP 3.95 fF, suman to OUTAN 4.05 fF). The start-up
+bench at tt then gave a step of 0.0 mV on path A and 1.2 mV on path B, and settled in 0.75 us against
+3.5 us (``signoff sim`` of ``startup`` at tt, extracted). What is left on each main phase, about 6 fF,
+comes from the switch devices' own stubs at 0.2 to 0.5 fF each, which the script's check does not
+cover. The early phases keep 0.9 to 2.2 fF, mostly to their own top plates.
+
+Path asymmetry in the drawn core
+--------------------------------
+
+Path A was the worse path after layout at every corner. The array's track order put path A's 2CF+
+bottom plate three tracks from its own 2CF- top plate (tadn to badp 1.97 fF, against 0.80 fF in path
+B), path A's top-plate tracks ran 16 um longer because every unit had its pins on the same side, and
+path B's spines stood in path A's order and not in its mirror image. Attempt 1 mirrors path B's spine
+order, flips the right half of the array, and orders each array channel as path A's top plates, path
+B's bottom plates, VSS, path A's bottom plates and path B's top plates, so that the other path's group
+separates each path's bottom plates from its top plates. The tadn to badp coupling fell to 0.35 fF and
+tbdn to bbdp to 0.29 fF.
+
+.. list-table:: Pole radius A / B, extracted
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Attempt 1
+   * - core, tt
+     - 0.997916 / 0.998862
+     - 0.998754 / 0.99943
+   * - core, ss_cold
+     - 0.998121 / 0.998996
+     - 0.998883 / 0.999514
+   * - core, ff_hot
+     - 0.996513 / 0.997558
+     - 0.997437 / 0.998186
+   * - ring, tt
+     - 0.99801 / 0.99897
+     - 0.99877 / 0.99951
+
+Both paths improved and the core row's error fell from 0.208 to 0.125 % at tt (0.349 to 0.256 % at
+ff_hot), but path A is still worse by about 0.07 %. With every wiring capacitor of the extracted netlist
+swapped between the paths, and the phases swapped as well, path A stayed the worse one (0.99821 against
+0.99926 at tt, core bench on a scratch copy), and the transistors of the two paths match terminal for
+terminal, so the rest of the difference does not come from the wiring capacitors. The bias, the bench's
+drive and the order of the devices are the next places to look. The layout's DRC run took 497 s after
+this change against 19 s before, on a loaded machine, which is not investigated.
+
 Crossings
 ---------
 
