@@ -300,3 +300,63 @@ Control latches in the sequencer).
 The reviewer also gave the case of one CF-reset control serving both paths half a period apart. It
 does not apply to this design, because each path's DAC drives its own reset select (RESET and RESETB
 in the ``dac`` cell), and the change keeps that.
+
+Review of the drawn core in the whole-circuit benches
+-----------------------------------------------------
+
+A reading of the whole-circuit benches on the extracted core found these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 30
+     - Parallel fingers merged into one instance with m = N stop the modulator deck with 'Timestep too
+       small' 0.63 us into the supply ramp at ss_cold, and one device of the summed width with ng = 1
+       changes the fingers' narrow-width terms.
+     - serious
+     - Each group of fingers is one instance in the kit's multi-finger form: w the total, ng the count,
+       as, ad, ps and pd the totals.
+     - ``tests/parallel.test``; LVS of the merged netlist in ``signoff/resonator.toml``; ``modulator``
+       bench at ss_cold on the extracted core.
+   * - 31
+     - The ``ota`` bench opened the OTA's loops at the schematic OTA's outputs, so the rows marked
+       extracted never saw the drawn OTA's wiring.
+     - serious
+     - The bench cuts the extracted core between OTA A's output stage and its output wiring
+       (``tcl/ota_open.tcl``) and opens every loop there by Tian's method, with the wiring, the sense,
+       CF, the switches and the comparator on the load side. The common-mode sense swap fault is drawn
+       into the layout too.
+     - ``ota`` bench at every corner; ``tests/ota_open.test``; fault ``cmfb_sense_swap``.
+   * - 32
+     - The CMFB control spine ran beside P2B and the bias beside P1, so the outputs' common mode stepped
+       by about 16 mV between phases on the extracted core.
+     - serious
+     - The phases and switch controls have their own rank with VSS shields beside them, ctrl and IB keep
+       free tracks, and the layout script stops on a switched wire beside an inner net.
+     - ``startup`` bench at every corner (step 1.2 mV at tt, outside CI); ``make layout``.
+   * - 33
+     - The routing was no mirror image, so path A's pole radius fell about 0.1 % below path B's after
+       layout.
+     - minor
+     - Path B's spines mirror path A's, and the array's right half and channel order are flipped. Path A
+       is still worse by about 0.07 %, which the wiring capacitors do not explain (design notes, Path
+       asymmetry in the drawn core).
+     - ``core`` bench of ``signoff/resonator.toml`` and ``ring`` bench at every corner.
+   * - 34
+     - The specification has the whole modulator convert under fixed-seed mismatch, which no run did.
+     - minor
+     - ``make mismatch`` runs the modulator bench at tt on the extracted core with three fixed seeds.
+     - ``make mismatch`` (recorded in the design notes).
+   * - 35
+     - The model took its path mismatch fixed at 0.5 %, where the specification has it from a block
+       bench at the same corner.
+     - minor
+     - The model bench runs one fixed-seed sample of the ``match`` deck at its corner, takes the model's
+       path mismatch from it, and prints the SNDR at the 0.5 % limit as a figure of its own.
+     - ``model`` bench at every corner (``sndr_db`` and ``sndr_mismatch_limit_db``).
