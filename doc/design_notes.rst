@@ -950,6 +950,49 @@ terminal, so the rest of the difference does not come from the wiring capacitors
 drive and the order of the devices are the next places to look. The layout's DRC run took 497 s after
 this change against 19 s before, on a loaded machine, which is not investigated.
 
+OTA on the drawn core
+---------------------
+
+The flat extraction joins each OTA's output devices and its output wiring in one net, so the ``ota``
+bench could not open the loop there. It now runs the extracted core (``bench/ota_drawn.tcl``).
+``tcl/ota_open.tcl`` moves OTA A's output PMOS and NMOS and the output plates of its Miller capacitors
+onto new nodes, found by their inner nets, and moves OTA A's input gate and supply for the noise and
+supply figures. The wiring, the sense capacitors, CF, the switches and the comparator load stay on the
+output nets, where Tian's probes sit. Path B is held cleared. On the drawn core (phase lines shielded)
+the differential margin misses the 60 degree row in the clear state at every corner, while the DC gain
+and the common-mode margin pass (``signoff sim`` of ``ota``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential margin, holding / integrating / clear (deg)
+     - Common-mode margin (deg)
+     - DC gain (dB)
+   * - tt
+     - 56.9 / 90.5 / 47.3 (schematic 69.7 / 90.1 / 66.5)
+     - 77.8 (92.5)
+     - 78.6 (78.6)
+   * - ss_cold
+     - 63.4 / 94.5 / 57.5 (73.7 / 94.1 / 71.4)
+     - 81.3 (93.3)
+     - 81.4 (81.4)
+   * - ff_hot
+     - 52.7 / 89.2 / 41.1 (65.8 / 88.6 / 61.9)
+     - 76.7 (91.4)
+     - 71.3 (71.1)
+
+The same bench on the extraction with every wire capacitor removed gives 71.4 / 90.3 / 68.9 and 94.3
+degrees at tt (before the shields), within 2.5 degrees of the schematic, so the loss is the wiring's.
+Each output net carries about 200 fF, 40 fF of it between OUTAP and OUTAN. With only the wiring on OTA
+A's inner nets removed the clear-state margin comes back to 64.0 degrees. Attempt 1 enlarged the Miller
+capacitors from 0.40 to 0.6 pF (16.3 to 20 um side) in the schematic and the layout: 72.1 / 90.2 / 64.0
+degrees at tt and 69.8 / 89.3 / 60.2 at ff_hot, common-mode margin 87 degrees, the integrating crossing
+from 7.5 to 5.0 MHz, and the ring bench's pole radius at tt 0.99659 / 0.99736 against 0.99877 /
+0.99951. ss_cold, the core row and the ring at ff_hot were not run on it, so it is not in the design;
+the row stands in ``signoff/pending``. The planted sense swap is drawn into the layout as well, and the
+bench then gets no loop gain to measure at tt (run of the patched tree outside CI).
+
 Crossings
 ---------
 
