@@ -321,8 +321,11 @@ Rows of the specification:
      - stock OpenROAD flow
 
 The specification asks for the demodulated magnitude, the pole radius, the OTA rows and the mismatch on
-the extracted resonator. The modulator, ring, ota and match benches still simulate the schematic of the
-core, so those rows are held on the schematic, and the drawn core is judged alone by the core bench.
+the extracted resonator. The modulator, ring, ota and match benches now simulate the drawn core,
+extracted, but the figures above come from the last CI run, in which they simulated the core's
+schematic, as each row's label says. On the extracted core the OTA's differential margin misses its
+60 degrees in single-bench runs (47.3, 57.5 and 41.1 degrees at tt, ss_cold and ff_hot), which stands
+in the pending list.
 The sequencer's rows are taken at one corner because the flow times its own slow and fast corners and
 RTL simulation has none.
 

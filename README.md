@@ -22,9 +22,11 @@ whole-circuit benches, in which the comparators, DACs, clock generator and bias 
 loads but the resonator core carries none, because its loads moved into the drawn core for LVS.
 "Extracted" means the drawn core with the capacitance that Magic extracts, and "model" the real-number
 model with block parameters simulated at that corner.
-The resonator core is drawn and signed off on its own (`signoff/resonator.toml`), but the whole-circuit
-benches of `signoff/mesring.toml` still simulate its schematic: a CI run with the extracted core in them
-stopped with 'Timestep too small' at ss_cold, and `signoff/pending` lists it with the figures it gave. A row that misses its limit stands in
+The whole-circuit benches and the `ota` bench of `signoff/mesring.toml` now simulate the drawn core,
+extracted, but no CI run of that state has been made yet, so the table still gives the figures of the
+last CI run, in which they simulated the core's schematic, labelled as such. Runs of single benches on
+the extracted core are in `doc/design_notes.rst`; the drawn OTA misses its differential margin there
+(`signoff/pending`). A row that misses its limit stands in
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, has every row with its run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
