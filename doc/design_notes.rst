@@ -610,6 +610,66 @@ and CPU seconds of two CI runs on a shared machine differ by more than the savin
 The ring fault's deck took 779 s and the model fault's block benches 776 s, each stopping at its first
 corner.
 
+Run on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit f8bbc05 (``.ci/run``, empty HOME, read-only shared folder beside it,
+eight cores) simulated the drawn core, extracted, in every whole-circuit bench and the ``ota`` bench.
+It took 103.6 minutes of wall time and 647 minutes of CPU, and failed: ``signoff/resonator.toml``
+passed (SIGNOFF PASS), and every row of ``signoff/mesring.toml`` was met at every corner except the
+pending differential margin of the drawn OTA (41.1 degrees worst, at ff_hot), but the planted sense
+swap left ``ota_cm_phase_margin`` with no value rather than a failing one, because the drawn-OTA bench
+stops on its loop-gain measure when the outputs have left their common mode, so the fault was not
+counted as caught. That fault now stands in ``signoff/pending`` as a listed miss. Figures of that run
+(extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - demodulated error (dB)
+     - 0.0419
+     - 0.0571
+     - within 0.0419 to 0.0571
+   * - demodulated I and Q, the worse (dB)
+     - between 0.1804 and 0.3798 (worst at ss_cold)
+     - 0.3798
+     -
+   * - model SNDR (dB), worst corner ss_cold
+     - between 52.2 and 55.4
+     - 52.2
+     -
+   * - pole radius A / B, worst corner ff_hot
+     -
+     -
+     - 0.99752 / 0.99832
+   * - OTA differential margin (deg), worst state
+     - up to 57.5 over the corners
+     -
+     - 41.1
+   * - OTA common-mode margin (deg)
+     - 76.7 to 81.3 over the corners
+     -
+     -
+   * - start-up (us)
+     - 0.75 to 1 over the corners
+     -
+     -
+   * - path mismatch, mean +/- 3 sigma of 30 samples (%)
+     - -0.155 to +0.128
+     -
+     -
+   * - power (uW)
+     - 159.0
+     -
+     -
+
+The table gives the worst or the range that the run's summary prints; the per-corner figures are in
+that run's reports.
+
 Earlier runs
 ~~~~~~~~~~~~
 
