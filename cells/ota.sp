@@ -10,12 +10,12 @@ Xsense VDD VSS OUTP OUTN VCM ctrl P1 P1B P2 P2B ota_sense
 .subckt ota_core VDD VSS INP INN OUTP OUTN VCM IB P1 P1B P2 P2B ctrl
 
 * bias from IB
-* 5 fingers of 1u/2u: 0.5 uA each, every mirror below counts in these fingers
+* 5 fingers of 1u/2u: 0.5 uA for each um of width in every mirror below
 XMB0 IB IB VSS VSS sg13_lv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-* 12 fingers: 6 uA for the pair
-XMT tail IB VSS VSS sg13_lv_nmos w=12u l=2u ng=12 as=2.42p ad=2.42p ps=17.84u pd=17.84u
-* 4 fingers: 2 uA for the common-mode pair
-XMCT ctail IB VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* 18 fingers of 2u/2u: 18 uA for the pair
+XMT tail IB VSS VSS sg13_lv_nmos w=36u l=2u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+* 6 fingers of 2u/2u: 6 uA for the common-mode pair, a third of the pair's
+XMCT ctail IB VSS VSS sg13_lv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 * 2 fingers: 1 uA into the PMOS bias diode
 XMSB pbias IB VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * 1 finger: 0.5 uA for the PMOS cascode gate
@@ -50,7 +50,7 @@ XMRP vph vph VDD VDD sg13_lv_pmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd
 XMRN vnl vnl VSS VSS sg13_lv_nmos w=2.5u l=0.25u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * input stage
-* 16u/0.5u: weak inversion, gm/Id near 28, gm 86 uS for a GBW near 30 MHz
+* 16u/0.5u: gm/Id near 24 at 9 uA, gm 0.23 mS for a GBW near 30 MHz
 XM1P xp INP tail VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XM1N xn INN tail VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 8u/0.3u: low Vgs keeps the pair out of triode at ss_cold
@@ -59,18 +59,18 @@ XM2N v1n vcn xn VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * 10u/0.3u: low Vsg leaves room for the output PMOS gate
 XM3P v1p vcp yp VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XM3N v1n vcp yn VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* 3 fingers of 1u/0.5u: mirror 3:1 of the common-mode diode
-* Small gates keep the pole at pd well above the common-mode crossing.
-XM4P yp pd VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.78p ad=0.78p ps=6.56u pd=6.56u
-XM4N yn pd VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.78p ad=0.78p ps=6.56u pd=6.56u
+* 9 fingers of 1u/0.5u: mirror 3:1 of the common-mode diode
+* Short gates keep the pole at pd well above the common-mode crossing.
+XM4P yp pd VDD VDD sg13_lv_pmos w=9u l=0.5u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
+XM4N yn pd VDD VDD sg13_lv_pmos w=9u l=0.5u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
 
 * common-mode error amplifier
-* 4u/0.5u: 1 uA each side, compares the sensed output common mode with VCM
-XMC1 pd ctrl ctail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2 pr VCM ctail VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 1u/0.5u: one finger of the stage-1 loads
-XMD1 pd pd VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD2 pr pr VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 fingers of 6u/0.5u: 3 uA each side, compares the sensed output common mode with VCM
+XMC1 pd ctrl ctail VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMC2 pr VCM ctail VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* 3 fingers of 1u/0.5u: a third of the stage-1 loads, at their current density
+XMD1 pd pd VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+XMD2 pr pr VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
 
 * class-AB output stage
 * 40u/0.25u, 8 fingers: about 17 uA quiescent, gm near 0.4 mS
@@ -81,11 +81,11 @@ XM5N OUTN v1n VDD VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u 
 XM6N OUTN ngn VSS VSS sg13_lv_nmos w=20u l=0.25u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * compensation through the cascode sources
-* 0.40 pF into the cascode source: no right-half-plane zero, 62 degrees with CF shorted at
-* ff_hot with the comparator and its route on the outputs, and the integrating loop still
-* crosses near 8 MHz, at 89 degrees, for settling
-XCCP xp OUTP cap_cmim w=16.3u l=16.3u
-XCCN xn OUTN cap_cmim w=16.3u l=16.3u
+* 1.2 pF into the cascode source: no right-half-plane zero. Sized with the pair's current, so
+* that the GBW stays near 30 MHz while the output poles move up against it. With 0.4 pF and 6 uA
+* the drawn core's inner wiring cost 20 degrees with CF shorted.
+XCCP xp OUTP cap_cmim w=28.2u l=28.2u
+XCCN xn OUTN cap_cmim w=28.2u l=28.2u
 
 * level shift to the NMOS output gates
 * 0.6 pF: the NMOS gate floats on this capacitor, and its own gate-drain capacitance feeds the

@@ -9,18 +9,18 @@ set cf2_switch_w 10
 
 # OTA sizes: total width, length, fingers
 array set size {
-    MB0 {5 2 5}      MT {12 2 12}     MCT {4 2 4}      MSB {2 2 2}
+    MB0 {5 2 5}      MT {36 2 18}     MCT {12 2 6}      MSB {2 2 2}
     MSC {1 2 1}      MSR {3 2 3}      MPB {4 2 2}      MPC {2 2 1}
     MPR {6 2 3}      MCN {0.5 0.3 1}  MCR {0.5 4 1}    MRE {2.7 0.5 1}
     MRT {2 2 2}      MCP {0.3 3 1}    MRP {5 0.25 1}   MRN {2.5 0.25 1}
-    M1 {16 0.5 2}    M2 {8 0.3 2}     M3 {10 0.3 2}    M4 {3 0.5 3}
-    MC {4 0.5 1}     MD {1 0.5 1}     M5 {40 0.25 8}   M6 {20 0.25 8}
+    M1 {16 0.5 2}    M2 {8 0.3 2}     M3 {10 0.3 2}    M4 {9 0.5 9}
+    MC {12 0.5 2}    MD {3 0.5 3}     M5 {40 0.25 8}   M6 {20 0.25 8}
     refresh {0.5 0.13 1} shift {1.5 0.13 1}
 }
 
 # Capacitor sides in um
 set cap_unit 18.2
-array set cap_side {CC 16.3 CB 20 CR 8.9 CS 8.1 CSR 5.7}
+array set cap_side {CC 28.2 CB 20 CR 8.9 CS 8.1 CSR 5.7}
 
 # Drawing pitches in internal units of 5 nm
 # Spines keep 8 um from the blocks beside them, where other nets' spines run in parallel.
