@@ -294,8 +294,13 @@ foreach state 1 2 3
   end
   let ugf = 0
   let phase_at = 0
-  meas ac ugf when loop_db=0 fall=last
-  meas ac phase_at find loop_deg at=ugf
+  * Measure only a loop that falls through 0 dB. ngspice reports a measure out of its interval as an
+  * error, which would stop the bench before it can refuse.
+  let last_db = loop_db[length(loop_db)-1]
+  if loop_db[0] > 0 & last_db < 0
+    meas ac ugf when loop_db=0 fall=last
+    meas ac phase_at find loop_deg at=ugf
+  end
   let pm = 180 + phase_at
   let ugf_mhz = ugf/1e6
   set ugf_diff_list = ( $ugf_diff_list "$&ugf_mhz" )
@@ -330,8 +335,11 @@ foreach state 1 2 3
   end
   let ugf = 0
   let phase_at = 0
-  meas ac ugf when loop_db=0 fall=last
-  meas ac phase_at find loop_deg at=ugf
+  let last_db = loop_db[length(loop_db)-1]
+  if loop_db[0] > 0 & last_db < 0
+    meas ac ugf when loop_db=0 fall=last
+    meas ac phase_at find loop_deg at=ugf
+  end
   let pm = 180 + phase_at
   let ugf_mhz = ugf/1e6
   set ugf_cm_list = ( $ugf_cm_list "$&ugf_mhz" )

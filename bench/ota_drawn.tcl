@@ -70,8 +70,11 @@ if {[catch {blocks::simulate $folder ota $deck} output]} {
 }
 puts [format "ota: ngspice took %.1f s" [expr {([clock milliseconds] - $started) / 1e3}]]
 report $output 1
+
+# Stop on a refusal with no figure, so that every row of the bench fails as not measured
 if {[regexp -line {^\W*ota: refusing to measure} $output]} {
-    exit 1
+    puts "ota: no figures, because the deck refused to measure"
+    exit 0
 }
 
 # Compare the operating points at the two gmin values

@@ -1053,6 +1053,115 @@ from 7.5 to 5.0 MHz, and the ring bench's pole radius at tt 0.99659 / 0.99736 ag
 the row stands in ``signoff/pending``. The planted sense swap is drawn into the layout as well, and the
 bench then gets no loop gain to measure at tt (run of the patched tree outside CI).
 
+The loop gain of the clear state at tt showed why. It fell by 10 dB between 50 and 89 MHz while its
+phase dropped from -158 to -188 degrees, a complex pole pair of the output stage near 65 MHz against a
+crossing at 32 MHz. Without the inner wiring the pair sat near 110 MHz. Removing the wiring of one net
+class at a time gave at most 5 degrees each (first-stage outputs 4.1, NMOS output gates 5.0, cascode
+sources 2.8, cascode biases 1.0, common-mode sense 1.5), so no single route could be shortened to win
+back the 13 degrees. Quick .ac runs of the clear state on edited copies of the extracted netlist
+(tt offsets, outside CI) then compared the circuit's levers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to OTA A
+     - Clear-state margin, tt / ff_hot (deg)
+     - Integrating crossing at tt (MHz)
+     - Extra supply of both OTAs, from the currents
+   * - none
+     - 47.3 / 41.2
+     - 7.5
+     -
+   * - output stage current 4/3
+     - 52.7 / not run
+     - not run
+     - about 30 uW
+   * - output devices half as wide
+     - 44.5 / not run
+     - not run
+     -
+   * - 3 kOhm in series with each compensation capacitor
+     - 52.0 / not run
+     - not run
+     -
+   * - pair and compensation capacitors 2x
+     - 62.0 / 57.9
+     - not run
+     - 19 uW
+   * - pair and compensation capacitors 2.5x
+     - 66.1 / 63.1
+     - 6.7
+     - 29 uW
+   * - pair and compensation capacitors 3x
+     - 68.7 / 66.4
+     - 6.5
+     - 38 uW
+
+The pair's current and the compensation capacitors scaled together keep the GBW, while the output
+poles rise against it, because their frequency grows with the capacitor that couples the output into
+the cascode source. A nulling resistor did better still in combination (2x with 2.5 kOhm gave 74.2 /
+65.9 degrees) but needs a resistor in the drawn core. An NMOS in triode for it spread from 53 to 89
+degrees over the corners. Attempt 2 is the 3x step: an 18 uA tail, 1.2 pF capacitors, and the
+common-mode amplifier's tail, pair, diodes and the PMOS loads three times larger, so that the loads
+keep their current density. The first try left the CMFB pair and the loads at their old sizes, and the
+loads' drop of 0.19 V put their mirror off by enough to move the output common mode 19 mV above VCM at
+tt, next to the bench's 20 mV refusal, and past it at ss_cold. With them scaled the ``ota`` bench
+(``signoff sim``, extracted) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential margin, holding / integrating / clear (deg)
+     - Common-mode margin (deg)
+     - DC gain (dB)
+     - Integrating crossing (MHz)
+     - OTA supply (uA)
+   * - tt
+     - 74.9 / 90.9 / 67.6
+     - 89.7
+     - 77.9
+     - 6.81
+     - 71.0
+   * - ss_cold
+     - 76.5 / 94.9 / 71.1
+     - 91.6
+     - 80.1
+     - 7.10
+     - 61.9
+   * - ff_hot
+     - 74.2 / 89.7 / 66.0
+     - 89.4
+     - 71.8
+     - 6.63
+     - 79.9
+
+The core bench (``signoff run signoff/resonator.toml``, SIGNOFF PASS with DRC and LVS) gives radius
+0.99863, 0.99892 and 0.99748 for path A at tt, ss_cold and ff_hot, an error of at most 0.252 %. Each OTA
+draws 18.2 uA more at tt, about 44 uW for the two. The input noise estimate (.noise, integrating
+state) fell from 105.6 to 80.2 uV at tt. The ``ring`` bench on the extracted core gives 0.99758 /
+0.99838 at ff_hot, with 0.0080 % of the step left at the end of the integrating phase.
+
+Two crossings were run outside CI on the changed OTA (``signoff sim crossings/crossings.toml``). The
+``ring`` bench on the extracted core at fast and hot with 1.08 V gives 0.99727 / 0.99807, with 0.015 %
+left at the end of the integrating phase. The crossings' ``ota`` bench is the schematic OTA's, without
+the drawn core's wiring: 76.2 degrees in the clear state and 70.3 dB at fast and hot with 1.08 V, and
+78.9 degrees with a 5.79 MHz integrating crossing at fast and hot with slow passives.
+
+The gmin comparison of the bench's operating point (``make gmin``) now fails. The comparator's node qn,
+between two devices of its NAND latch that are both off, moves by 14.7 mV at tt (117 mV at ss_cold)
+against the 10 mV allowed, while every node of the OTA moves by less than 0.5 mV. It stands in
+``signoff/pending``.
+
+Under the planted common-mode sense swap the outputs sit at ground, and ngspice reported the
+loop-gain measure that found no crossing as an error, so the bench stopped as a crashed run, which
+signoff does not count as a catch. The deck now measures a loop only where it falls through 0 dB and
+records a loop without a crossing as a failure, and the bench ends with no figure, and status 0, when
+the deck refuses to measure. Every row of the bench then fails as not measured, as it would in a normal
+run. A scratch configuration outside the project with the ``ota`` bench and this fault alone
+(``signoff run --only spec,faults``) counted the fault as caught, and the unpatched bench gave the same
+67.58 degrees at tt as before the change.
+
 Crossings
 ---------
 

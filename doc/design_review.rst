@@ -360,3 +360,59 @@ A reading of the whole-circuit benches on the extracted core found these:
      - The model bench runs one fixed-seed sample of the ``match`` deck at its corner, takes the model's
        path mismatch from it, and prints the SNDR at the 0.5 % limit as a figure of its own.
      - ``model`` bench at every corner (``sndr_db`` and ``sndr_mismatch_limit_db``).
+   * - 36
+     - On the extracted core the OTA's differential margin in the clear state was 47.3, 57.5 and 41.1
+       degrees at tt, ss_cold and ff_hot. The wiring of its inner nets moved a complex pair of output
+       poles from about 110 to 65 MHz, against a crossing at 32 MHz.
+     - serious
+     - The pair's tail went from 6 to 18 uA and the compensation capacitors from 0.4 to 1.2 pF, with the
+       common-mode amplifier and the PMOS loads scaled alike (design notes, OTA on the drawn core).
+     - ``ota`` bench at every corner (``ota_phase_margin``); ``core`` bench of
+       ``signoff/resonator.toml``.
+   * - 37
+     - Under the planted common-mode sense swap the drawn-OTA bench stopped on a loop-gain measure with
+       no crossing, a crash that does not count as a catch.
+     - minor
+     - The deck measures only a loop that falls through 0 dB, and the bench ends with no figure when the
+       deck refuses.
+     - Fault ``cmfb_sense_swap``.
+
+Review of the changed OTA
+-------------------------
+
+The change of rows 36 and 37 went to one more reviewer, who saw only the specification and the changed
+OTA with its measured figures, and worked its cases by calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 38
+     - The integrating crossing fell to 6.81, 7.10 and 6.63 MHz, so linear settling to 0.02 % takes 199,
+       191 and 204 ns against the 180 ns of the budget, and 5.5e-4 of the step is left after 180 ns at
+       ff_hot.
+     - minor
+     - None in the circuit, because a faster crossing raises the clear state's crossing too. The update
+       has the whole phase less its gaps, and the ``ring`` bench on the extracted core at ff_hot leaves
+       0.0080 % at the end of the integrating phase, with radius 0.99758 and 0.99838.
+     - ``ring`` bench at every corner (``settling_integrate_pct``, ``pole_radius_a``,
+       ``pole_radius_b``); ``modulator`` bench at every corner.
+   * - 39
+     - Each OTA draws 71.0 uA against its 60 uA budget, and the supply power comes to about 203 uW
+       against the 175 uW budget, 7.8 % under the specification's 220 uW. The stretch row is missed by
+       about 83 uW.
+     - minor
+     - The datasheet's budget for each OTA is now 75 uA at tt, and the power row keeps the
+       specification's 220 uW. The stretch row stays printed as missed.
+     - ``modulator`` bench at tt (``power``, ``power_stretch``).
+   * - 40
+     - The fast, hot, 1.08 V crossing and the passive corners were not run on the changed OTA.
+     - minor
+     - Run outside CI on the schematic OTA bench at ff_hot_low_supply and ff_hot_slow_passives, and the
+       ring bench on the extracted core at ff_hot_low_supply (design notes, OTA on the drawn core).
+     - ``make crossings`` (recorded in the design notes).

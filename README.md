@@ -25,8 +25,9 @@ model with block parameters simulated at that corner.
 The whole-circuit benches and the `ota` bench of `signoff/mesring.toml` now simulate the drawn core,
 extracted, but no CI run of that state has been made yet, so the table still gives the figures of the
 last CI run, in which they simulated the core's schematic, labelled as such. Runs of single benches on
-the extracted core are in `doc/design_notes.rst`; the drawn OTA misses its differential margin there
-(`signoff/pending`). A row that misses its limit stands in
+the extracted core are in `doc/design_notes.rst`. There the resized OTA meets its gain and both margins
+at the three corners (67.6, 71.1 and 66.0 degrees of differential margin at tt, ss_cold and ff_hot,
+`signoff sim` of `ota`, extracted). A row that misses its limit stands in
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, has every row with its run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
