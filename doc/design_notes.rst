@@ -1059,7 +1059,7 @@ crossing at 32 MHz. Without the inner wiring the pair sat near 110 MHz. Removing
 class at a time gave at most 5 degrees each (first-stage outputs 4.1, NMOS output gates 5.0, cascode
 sources 2.8, cascode biases 1.0, common-mode sense 1.5), so no single route could be shortened to win
 back the 13 degrees. Quick .ac runs of the clear state on edited copies of the extracted netlist
-(tt offsets, outside CI) then compared the circuit's levers:
+(with the offsets of the tt run, outside CI) then compared the circuit's levers:
 
 .. list-table::
    :header-rows: 1
@@ -1140,7 +1140,8 @@ The core bench (``signoff run signoff/resonator.toml``, SIGNOFF PASS with DRC an
 0.99863, 0.99892 and 0.99748 for path A at tt, ss_cold and ff_hot, an error of at most 0.252 %. Each OTA
 draws 18.2 uA more at tt, about 44 uW for the two. The input noise estimate (.noise, integrating
 state) fell from 105.6 to 80.2 uV at tt. The ``ring`` bench on the extracted core gives 0.99758 /
-0.99838 at ff_hot, with 0.0080 % of the step left at the end of the integrating phase.
+0.99838 at ff_hot, with 0.0080 % of the step left at the end of the integrating phase, and the
+``startup`` bench settles in 1 us at tt.
 
 Two crossings were run outside CI on the changed OTA (``signoff sim crossings/crossings.toml``). The
 ``ring`` bench on the extracted core at fast and hot with 1.08 V gives 0.99727 / 0.99807, with 0.015 %
