@@ -1010,6 +1010,39 @@ terminal, so the rest of the difference does not come from the wiring capacitors
 drive and the order of the devices are the next places to look. The layout's DRC run took 497 s after
 this change against 19 s before, on a loaded machine, which is not investigated.
 
+The swap could not settle it, because it maps every capacitor between the two paths onto itself.
+Attempt 2 (on the resized OTA, core bench at tt on copies of the extracted netlist and of the deck,
+outside CI) looked at those couplings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Radius A
+     - Radius B
+   * - as extracted, both paths kicked
+     - 0.99863
+     - 0.99931
+   * - every wiring capacitor removed
+     - 0.998554
+     - 0.998555
+   * - only the 118 capacitors between path A's and path B's nets removed (83.4 fF)
+     - 0.998893
+     - 0.998716
+   * - as extracted, path A kicked and path B held cleared
+     - 0.998884
+     -
+   * - as extracted, path B kicked and path A held cleared
+     -
+     - 0.998707
+
+The difference comes from the coupling between the paths. Each path ringing alone keeps a radius of
+0.9989 and 0.9987, path A now the better one by 0.018 %. When both ring, half a period apart, the
+couplings between them (summing node to summing node about 6 fF, top plates and fringe of the array a
+few fF each) move the two fitted radii apart by 0.07 %. The transistors, the cmim units and each path's
+own wiring match within 0.25 fF of extra CF or 2CF per side. The couplings between the paths are the
+place for the last attempt.
+
 OTA on the drawn core
 ---------------------
 
