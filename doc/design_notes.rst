@@ -462,7 +462,7 @@ the refresh capacitors from 40 to 120 fF and their switches from 0.5 to 1.5 um, 
 settles at the same rate. The gate now keeps 56 % of the signal and the effective gain is about 68.5 dB.
 
 After both changes the ``ring`` bench gives r = 0.99856 at tt, 0.99880 at ss_cold and 0.99753 at
-ff_hot for each path, within the 0.3 % of the plan's worst-corner budget. The OTA rows stay met, with the
+ff_hot for each path, within the 0.3 % of the worst-corner budget. The OTA rows stay met, with the
 differential margin at ff_hot 1.1 degrees lower (62.5 degrees). Note that the ``ota`` bench's DC path
 holds the level-shift node, so its gain reads about 2.5 dB above what the clocked resonator sees; the
 ``ring`` bench is the one that shows the gain's effect on the loop.
@@ -802,8 +802,8 @@ spans 203.0 x 265.9 um. These failures were met on the way:
 - Every track first ran to spines at the far right, which gave each summing node 500 fF, 240 fF between
   the two summing nodes of a path and 93 fF across paths. Each path's spines now stand beside its own
   side of the array, and the summing-node load fell to about 130 fF.
-- Tracks ordered by name put a CI top plate beside its output (32 fF). They are now ranked by hand,
-  outputs first with VSS between them and free tracks around summing nodes and top plates.
+- Tracks ordered by name put a CI top plate beside its output (32 fF). They now take a rank set in
+  the script, outputs first with VSS between them and free tracks around summing nodes and top plates.
 - Each reset switch's output stub ran beside its summing-node stub (about 2 fF). Outputs take the first
   tracks, side n is mirrored and path B mirrors path A.
 - The n-side OTA nets were ranked right after OUTN, so 20.5 fF of negative feedback sat on the floating
@@ -850,7 +850,7 @@ the drawn wiring cost 0.3 to 0.4 %. The attempts on the core bench were:
      - tracks ordered by name
      - 0.844 % at tt
    * - 3
-     - each path's spines beside its own side, tracks ranked by hand, reset stubs mirrored
+     - each path's spines beside its own side, tracks in a rank set in the script, reset stubs mirrored
      - 0.457 % at tt, 0.723 % at ff_hot
    * - 4
      - the OTA's level shift three times larger (a schematic change, see the pole radius)

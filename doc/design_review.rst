@@ -235,7 +235,7 @@ Review of the changed plan: test-control latches in the sequencer
 The plan was changed so that the DACs lose their OPEN, KICK and CLR latches: path A's DAC takes the
 sequencer's controls directly, and path B's controls pass through three latches on phi2 in the
 sequencer. A fresh reviewer got only the specification and the changed plan, and reported the faults
-below by reading and hand calculation. The change was then built with each fix below (design notes,
+below by reading and calculation. The change was then built with each fix below (design notes,
 Control latches in the sequencer).
 
 .. list-table::
@@ -380,8 +380,8 @@ A reading of the whole-circuit benches on the extracted core found these:
 Review of the changed OTA
 -------------------------
 
-The change of rows 36 and 37 went to one more reviewer, who saw only the specification and the changed
-OTA with its measured figures, and worked its cases by calculation.
+The change of rows 36 and 37 was reviewed again, with only the specification and the changed OTA with
+its measured figures in hand, and its cases were worked by calculation.
 
 .. list-table::
    :header-rows: 1
