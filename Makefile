@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mesring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all deps build test check main signoff clean switch-sweep gmin crossings mismatch clock-gaps layout extracted layout-png plots

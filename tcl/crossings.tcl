@@ -1,87 +1,178 @@
 # Crossing table
 
-namespace eval ::crossings {}
-
-# Figures printed as "name = number" in a run's output
-proc ::crossings::figures {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line all name value]
-            && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+namespace eval ::crossings {
+    variable verdictHeader {Row Limit Worst Unit Where Least Greatest Status}
+    variable valueHeader {row where value unit netlist}
 }
 
-# Limits of every row, by figure, from the rows of the configurations
-proc ::crossings::limits {rows} {
-    set limits [dict create]
-    foreach row $rows {
-        if {![dict exists $row figure]} {
-            continue
-        }
-        set figure [dict get $row figure]
-        foreach key {min max} {
-            if {[dict exists $row $key]} {
-                set value [dict get $row $key]
-                if {[dict exists $limits $figure $key]} {
-                    # Keep the tighter of two rows on one figure
-                    set old [dict get $limits $figure $key]
-                    set value [expr {$key eq "min" ? max($old, $value) : min($old, $value)}]
+# Lines of a file that signoff wrote, without the last newline
+proc ::crossings::lines {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    return [split $text \n]
+}
+
+# Cells of one Markdown table line, where \| stands for a bar inside a cell
+proc ::crossings::cells {line} {
+    set marked [string map [list \\| \x00] [string trim $line]]
+    if {[string length $marked] < 2 || [string index $marked 0] ne "|" || [string index $marked end] ne "|"} {
+        return -code error "not a table line"
+    }
+    set cells {}
+    foreach cell [split [string range $marked 1 end-1] |] {
+        lappend cells [string map [list \x00 |] [string trim $cell]]
+    }
+    return $cells
+}
+
+# Fields of one CSV line, with quoted fields as Python's csv module writes them
+proc ::crossings::fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$quoted} {
+            if {$char ne "\""} {
+                append field $char
+            } elseif {[string index $line [expr {$i + 1}]] eq "\""} {
+                append field \"
+                incr i
+            } else {
+                set quoted 0
+                set next [string index $line [expr {$i + 1}]]
+                if {$next ne "," && $next ne ""} {
+                    return -code error "a quote is followed by $next"
                 }
-                dict set limits $figure $key $value
             }
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } elseif {$char eq "\"" && $field eq ""} {
+            set quoted 1
+        } elseif {$char eq "\""} {
+            return -code error "a quote inside a field"
+        } else {
+            append field $char
         }
     }
-    return $limits
+    if {$quoted} {
+        return -code error "a quote is not closed"
+    }
+    lappend fields $field
+    return $fields
 }
 
-# One cell of the table: the value, marked where it misses its limits
-proc ::crossings::cell {value limit} {
-    if {$value eq ""} {
-        return "no figure"
+# Rows of signoff's table.md, as dicts keyed by its header
+proc ::crossings::verdicts {path} {
+    variable verdictHeader
+    set name [file tail $path]
+    set lines [lines $path]
+    if {[catch {cells [lindex $lines 0]} header] || $header ne $verdictHeader
+        || ![regexp {^(\|---)+\|$} [string trim [lindex $lines 1]]]} {
+        error "crossings: $name does not begin with signoff's table header"
     }
-    set text [format %.5g $value]
-    if {([dict exists $limit min] && $value < [dict get $limit min])
-        || ([dict exists $limit max] && $value > [dict get $limit max])} {
-        append text " (misses)"
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        if {[catch {cells $line} cells] || [llength $cells] != [llength $verdictHeader]
+            || [lindex $cells 0] eq "" || [lindex $cells end] eq ""} {
+            error "crossings: line $number of $name is not a row of signoff's table"
+        }
+        set row [dict create]
+        foreach key $verdictHeader cell $cells {
+            dict set row $key $cell
+        }
+        lappend rows $row
     }
-    return $text
+    if {![llength $rows]} {
+        error "crossings: $name holds no rows, so signoff judged nothing"
+    }
+    return $rows
 }
 
-# Text of the limit column
-proc ::crossings::range {limit} {
-    set parts {}
-    if {[dict exists $limit min]} {
-        lappend parts ">= [dict get $limit min]"
+# Values of signoff's values.csv: row to a dict of unit and the value at each place
+proc ::crossings::values {path} {
+    variable valueHeader
+    set name [file tail $path]
+    set lines [lines $path]
+    if {[catch {fields [lindex $lines 0]} header] || $header ne $valueHeader} {
+        error "crossings: $name does not begin with signoff's header [join $valueHeader ,]"
     }
-    if {[dict exists $limit max]} {
-        lappend parts "<= [dict get $limit max]"
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {fields $line} fields] || [llength $fields] != [llength $valueHeader]} {
+            error "crossings: line $number of $name is not a row of [llength $valueHeader] fields"
+        }
+        lassign $fields row where value unit
+        if {$row eq "" || $where eq "" || ![string is double -strict $value]} {
+            error "crossings: line $number of $name has no row, place or number"
+        }
+        if {[dict exists $values $row values $where]} {
+            error "crossings: line $number of $name gives $row at $where a second time"
+        }
+        dict set values $row unit $unit
+        dict set values $row values $where $value
     }
-    return [join $parts ", "]
+    if {![dict size $values]} {
+        error "crossings: $name holds no values"
+    }
+    return $values
 }
 
-# RST list table: one line a figure, one column a crossing
-# values maps "bench.figure" to a dict of crossing and value.
-proc ::crossings::table {corners figures values limits} {
+# RST list table from a header and rows of cells
+proc ::crossings::listTable {header rows} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    lappend lines "   * - Figure" "     - Limit"
-    foreach corner $corners {
-        lappend lines "     - $corner"
-    }
-    foreach figure $figures {
-        set limit [expr {[dict exists $limits $figure] ? [dict get $limits $figure] : {}}]
-        lappend lines "   * - $figure" "     - [range $limit]"
-        foreach corner $corners {
-            set value ""
-            if {[dict exists $values $figure $corner]} {
-                set value [dict get $values $figure $corner]
-            }
-            lappend lines "     - [cell $value $limit]"
+    foreach cells [linsert $rows 0 $header] {
+        set bullet "   *"
+        foreach cell $cells {
+            lappend lines [string trimright "$bullet - $cell"]
+            set bullet "    "
         }
     }
     return [join $lines \n]
+}
+
+# Signoff's verdict on each row, as it wrote them
+proc ::crossings::verdictTable {rows} {
+    variable verdictHeader
+    set cells {}
+    foreach row $rows {
+        lappend cells [dict values $row]
+    }
+    return [listTable $verdictHeader $cells]
+}
+
+# One line a row, one column a place: the given places first, then the others as they come
+proc ::crossings::valueTable {values {places {}}} {
+    dict for {row entry} $values {
+        foreach place [dict keys [dict get $entry values]] {
+            if {$place ni $places} {
+                lappend places $place
+            }
+        }
+    }
+    set cells {}
+    dict for {row entry} $values {
+        set line [list $row [dict get $entry unit]]
+        foreach place $places {
+            if {[dict exists $entry values $place]} {
+                lappend line [format %.5g [dict get $entry values $place]]
+            } else {
+                lappend line "no value"
+            }
+        }
+        lappend cells $line
+    }
+    return [listTable [list Row Unit {*}$places] $cells]
 }
 
 # Put a generated part between its two marker comments
