@@ -237,7 +237,7 @@ A's (OPENA, KICKA, CLRA) come straight from the sequencer's flip-flops and its g
 and change a few gate delays after phi1 rises, while path A holds. Path B's pass three sg13g2_dlhq_1
 latches that are transparent while phi2 is high, so they change only while path B holds. The DAC keeps
 its decision latch and takes one inverter for the complement of each control, so it has 70 transistors
-in place of 94 and the loop 529. This changes the architecture, and the review of the changed plan is
+in place of 94 and the loop 529. This changes the architecture, and the check of the changed architecture is
 in the design review (rows 24 to 29).
 
 The latches take phi2 directly and never the gated clock. Clocked through the clock gate, they would
@@ -620,8 +620,18 @@ passed (SIGNOFF PASS), and every row of ``signoff/mesring.toml`` was met at ever
 pending differential margin of the drawn OTA (41.1 degrees worst, at ff_hot), but the planted sense
 swap left ``ota_cm_phase_margin`` with no value rather than a failing one, because the drawn-OTA bench
 stops on its loop-gain measure when the outputs have left their common mode, so the fault was not
-counted as caught. That fault now stands in ``signoff/pending`` as a listed miss. Figures of that run
-(extracted core):
+counted as caught. The summary of that run printed each figure's worst corner only, and its
+per-corner reports were not kept: the demodulated error was at most 0.057 dB, the worse I or Q
+component at most 0.380 dB (ss_cold), the model's SNDR at least 52.2 dB (ss_cold), the pole radius at
+least 0.99752 (path A, ff_hot), the OTA's common-mode margin at least 76.7 degrees, the start-up at most
+1 us, the path mismatch -0.155 to +0.128 % (mean +/- 3 sigma of 30 samples at tt) and the power 159.0 uW
+at tt.
+
+The clean-clone CI run of commit 65ff6ef (the same bench, eight cores, empty HOME) passed with exit 0 in
+107 minutes, the spec group of ``signoff/mesring.toml`` taking 85 minutes and its faults group 21.4. It
+gave SIGNOFF PASS for ``signoff/resonator.toml`` and SIGNOFF OPEN for ``signoff/mesring.toml``, whose two
+misses were the pending differential margin of the drawn OTA and the uncaught sense swap. Figures of
+that run, extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -631,44 +641,48 @@ counted as caught. That fault now stands in ``signoff/pending`` as a listed miss
      - ss_cold
      - ff_hot
    * - demodulated error (dB)
-     - 0.0419
-     - 0.0571
-     - within 0.0419 to 0.0571
+     - 0.042
+     - 0.057
+     - 0.046
    * - demodulated I and Q, the worse (dB)
-     - between 0.1804 and 0.3798 (worst at ss_cold)
-     - 0.3798
-     -
-   * - model SNDR (dB), worst corner ss_cold
-     - between 52.2 and 55.4
+     - 0.230
+     - 0.380
+     - 0.180
+   * - demodulated phase error (deg)
+     - -1.20
+     - -2.08
+     - -0.86
+   * - model gap (dB)
+     - 0.042
+     - 0.060
+     - 0.064
+   * - model SNDR (dB)
+     - 54.0
      - 52.2
-     -
-   * - pole radius A / B, worst corner ff_hot
-     -
-     -
-     - 0.99752 / 0.99832
-   * - OTA differential margin (deg), worst state
-     - up to 57.5 over the corners
-     -
+     - 55.4
+   * - OTA differential margin, clear state (deg)
+     - 47.3
+     - 57.5
      - 41.1
-   * - OTA common-mode margin (deg)
-     - 76.7 to 81.3 over the corners
-     -
-     -
-   * - start-up (us)
-     - 0.75 to 1 over the corners
-     -
-     -
-   * - path mismatch, mean +/- 3 sigma of 30 samples (%)
-     - -0.155 to +0.128
-     -
-     -
+   * - OTA differential margin, holding state (deg)
+     - 56.9
+     - 63.4
+     - 52.7
+   * - core radius error, worse path (%)
+     - 0.125
+     - 0.112
+     - 0.256
+   * - modulator deck, ngspice CPU (s)
+     - 4993
+     - 4909
+     - 4916
    * - power (uW)
      - 159.0
      -
      -
 
-The table gives the worst or the range that the run's summary prints; the per-corner figures are in
-that run's reports.
+The drawn core's area in that run was 347,750 um2. The modulator's loop deck took 304k, 303k and 310k
+time points at tt, ss_cold and ff_hot, 19 to 20 % of them rejected.
 
 Earlier runs
 ~~~~~~~~~~~~
@@ -1041,7 +1055,11 @@ The difference comes from the coupling between the paths. Each path ringing alon
 couplings between them (summing node to summing node about 6 fF, top plates and fringe of the array a
 few fF each) move the two fitted radii apart by 0.07 %. The transistors, the cmim units and each path's
 own wiring match within 0.25 fF of extra CF or 2CF per side. The couplings between the paths are the
-place for the last attempt.
+place for a third attempt, if the difference ever costs a row.
+
+The difference fails no row: every path meets the pole-radius rows of both configurations at every
+corner, and the core row's error stays under half its limit. It is therefore not carried in
+``signoff/pending``, and no bench compares the two paths' radii with each other.
 
 OTA on the drawn core
 ---------------------

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan.
-Each row gives a failing case that the review showed, how serious it is, what was done, and the run
-that covers it. Benches named as ``ring`` or ``ota`` are rows of ``signoff/mesring.toml`` and run in CI
+Before design work, the architecture (mesring architecture) was checked against the specification by
+calculation from its loop equations, budgets and timing, for ordinary operation at typical, for the
+limits and mode changes, and for the budgets. Each row gives a failing case that was shown, how serious
+it is, what was done, and the run that covers it. Benches named as ``ring`` or ``ota`` are rows of ``signoff/mesring.toml`` and run in CI
 at every corner; a ``make`` target is a run outside CI whose last result is recorded in
 ``doc/design_notes.rst``.
 
@@ -52,8 +53,8 @@ say which runs were made.
      - serious
      - For each path two cleared updates at +x and -x in the same sample; the gain comes from their
        difference.
-     - ``tests/match.test``, case ``offset-removed`` (2 mV injected offset); ``match`` bench. A run of
-       five samples with MOS mismatch only (cmim mismatch off) gave mean +/- 3 sigma within +/-0.01 %.
+     - ``tests/match.test``, case ``offset-removed`` (2 mV injected offset); ``match`` bench (30
+       samples at tt, row ``path_mismatch``).
    * - 5
      - A class-A second stage needs 72 to 87 uA per OTA for 60 degrees in the holding phase, which
        breaks the power row.
@@ -63,27 +64,29 @@ say which runs were made.
    * - 6
      - Finite gain, settling and coupling together take the radius to 0.9945 at ff_hot.
      - serious
-     - Gain and settling budgets in the plan; summing-node coupling under 0.3 fF in the drawn core.
-     - ``ring`` bench at every corner against ``ota`` gain at the same corner; the ``core`` bench of
-       ``signoff/resonator.toml`` on the drawn core (0.362 % at ff_hot, extracted, with the
-       summing-node excess at -0.04 to +0.13 fF a side). The crossing run at fast, hot and 1.08 V
-       gave r = 0.99723, the lowest of the six crossings (``make crossings``, schematic).
+     - Gain and settling budgets in the architecture (section Budgets); summing-node coupling under
+       0.3 fF in the drawn core.
+     - ``ring`` bench at every corner against ``ota`` gain at the same corner, both on the extracted
+       core; the ``core`` bench of ``signoff/resonator.toml`` on the drawn core (row
+       ``core_radius_error``). The crossings (``make crossings``) give the lowest radius at fast, hot
+       and 1.08 V (design notes, Crossings).
    * - 7
      - The whole-circuit transient may take 13 to 90 minutes a corner.
      - serious
      - Sequencer of at most 12 flip-flops and 60 cells, clock-gated while idle; every fault aimed at a
        short bench; the modulator bench's time limit set from a measured run.
-     - The modulator bench's measured run times at the three corners, recorded in
-       ``doc/design_notes.rst`` (more than 76 minutes of CPU a corner in the last CI run, with the
-       model's block benches beside it). The last clean-clone CI run passed in 107 minutes, over the
-       100-minute budget, which stays open.
+     - The modulator bench's measured run times at the three corners and the wall time of each
+       clean-clone CI run, recorded in ``doc/design_notes.rst``, against the project's budget of 100
+       minutes on eight cores and the specification's aim of 30 minutes (``signoff/pending``, row
+       ``ci_time``).
    * - 8
      - With the switches frozen for .ac, the summing nodes and the CMFB node float and the .op
        rails the outputs.
      - serious
      - The ``ota`` bench closes each loop for DC on its own and refuses to measure unless the
        common modes are within 20 mV of VCM.
-     - ``ota`` bench; ``make gmin`` (.op at gmin 1e-12 and 1e-10, largest node move 1.3e-5 mV at tt).
+     - ``ota`` bench, which prints no figure when it refuses; ``make gmin`` (.op at gmin 1e-12 and
+       1e-10, every node within 10 mV), run outside CI (design notes, OTA testbench operating point).
    * - 9
      - At ss_cold a 2 um transmission gate near 0.54 V is 7 to 11 kOhm, a 16 to 25 ns time constant.
      - serious
@@ -108,18 +111,17 @@ say which runs were made.
      - minor
      - The modulator bench prints the demodulated phase against the input's.
      - ``tests/demod.test``, case ``delayed-path-moves-phase``; the modulator bench prints the phase
-       error (-0.8 degrees at tt).
+       error at every corner, which no row limits.
    * - 13
      - No configuration of kind analog, so a drawn array with 2 fF of summing-node coupling, or an
        LVS error, passes the schematic ring bench.
      - serious
      - The drawn resonator has ``signoff/resonator.toml`` of kind analog, with DRC, LVS, extraction
-       and the core bench on the extracted netlist. The whole-circuit benches do not simulate the
-       extracted core yet: one CI run with it stopped with 'Timestep too small' at ss_cold
-       (``doc/design_notes.rst``, Drawn resonator core).
-     - ``signoff/resonator.toml`` (DRC and LVS clean; the planted array-unit fault is caught by LVS;
-       core radius error 0.214, 0.196 and 0.362 % at tt, ss_cold and ff_hot, met). The extracted
-       core in the whole-circuit benches stands in ``signoff/pending``.
+       and the core bench on the extracted netlist. Every whole-circuit bench and the ``ota`` bench of
+       ``signoff/mesring.toml`` simulate the extracted core, with the parallel fingers merged.
+     - ``signoff/resonator.toml`` (DRC, LVS, the planted array-unit fault caught by LVS, and row
+       ``core_radius_error`` at every corner); every bench of ``signoff/mesring.toml`` that places the
+       resonator.
    * - 14
      - With the tone's phase free, a path B stuck at a constant moves the magnitude by only 0.16 dB.
      - serious
@@ -229,13 +231,13 @@ A clean-clone CI run took 106 minutes, and a reading of the benches against the 
      - The README and the datasheet label those figures "schematic core, no wiring".
      - README and datasheet tables.
 
-Review of the changed plan: test-control latches in the sequencer
------------------------------------------------------------------
+Review of the changed architecture: test-control latches in the sequencer
+-------------------------------------------------------------------------
 
-The plan was changed so that the DACs lose their OPEN, KICK and CLR latches: path A's DAC takes the
+The architecture was changed so that the DACs lose their OPEN, KICK and CLR latches: path A's DAC takes the
 sequencer's controls directly, and path B's controls pass through three latches on phi2 in the
-sequencer. A fresh reviewer got only the specification and the changed plan, and reported the faults
-below by reading and calculation. The change was then built with each fix below (design notes,
+sequencer. The changed architecture was checked against the specification alone, and the faults below
+were shown by reading and calculation. The change was then built with each fix below (design notes,
 Control latches in the sequencer).
 
 .. list-table::
@@ -297,7 +299,7 @@ Control latches in the sequencer).
        step fails on any unconstrained endpoint.
      - ``flow`` bench.
 
-The reviewer also gave the case of one CF-reset control serving both paths half a period apart. It
+The same check also gave the case of one CF-reset control serving both paths half a period apart. It
 does not apply to this design, because each path's DAC drives its own reset select (RESET and RESETB
 in the ``dac`` cell), and the change keeps that.
 
@@ -339,15 +341,18 @@ A reading of the whole-circuit benches on the extracted core found these:
      - serious
      - The phases and switch controls have their own rank with VSS shields beside them, ctrl and IB keep
        free tracks, and the layout script stops on a switched wire beside an inner net.
-     - ``startup`` bench at every corner (step 1.2 mV at tt, outside CI); ``make layout``.
+     - ``make layout``, which stops on a switched track or spine beside an inner net. No bench checks
+       the step: the ``startup`` bench checks settling only, and the step of 0.0 and 1.2 mV at tt was
+       computed once from its record (design notes, Phase lines in the drawn core).
    * - 33
      - The routing was no mirror image, so path A's pole radius fell about 0.1 % below path B's after
        layout.
      - minor
      - Path B's spines mirror path A's, and the array's right half and channel order are flipped. Path A
-       is still worse by about 0.07 %, which the wiring capacitors do not explain (design notes, Path
-       asymmetry in the drawn core).
-     - ``core`` bench of ``signoff/resonator.toml`` and ``ring`` bench at every corner.
+       is still worse by about 0.07 % when both paths ring, which the couplings between the paths
+       cause (design notes, Path asymmetry in the drawn core).
+     - No bench compares the two paths. The ``core`` and ``ring`` benches hold each path's radius to
+       its rows at every corner.
    * - 34
      - The specification has the whole modulator convert under fixed-seed mismatch, which no run did.
      - minor
@@ -380,8 +385,8 @@ A reading of the whole-circuit benches on the extracted core found these:
 Review of the changed OTA
 -------------------------
 
-The change of rows 36 and 37 was reviewed again, with only the specification and the changed OTA with
-its measured figures in hand, and its cases were worked by calculation.
+The change of rows 36 and 37 was checked again against the specification alone, with the changed OTA
+and its measured figures, and its cases were worked by calculation.
 
 .. list-table::
    :header-rows: 1
@@ -416,3 +421,56 @@ its measured figures in hand, and its cases were worked by calculation.
      - Run outside CI on the schematic OTA bench at ff_hot_low_supply and ff_hot_slow_passives, and the
        ring bench on the extracted core at ff_hot_low_supply (design notes, OTA on the drawn core).
      - ``make crossings`` (recorded in the design notes).
+
+Review of the drawn OTA's record
+--------------------------------
+
+A clean-clone CI run of commit 65ff6ef and a reading of the whole record found these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 41
+     - The wiring of the first stage's outputs (v1p, v1n, 145 fF) and of the output gates' level-shift
+       nodes (ngp, ngn with the refresh plates, 214 fF) took the drawn OTA's clear-state margin to
+       47.3, 57.5 and 41.1 degrees at tt, ss_cold and ff_hot. Removing either class from the
+       extraction gave back 4 and 10 degrees at tt.
+     - serious
+     - The circuit carries the wiring (row 36): the tail and the compensation were scaled so that the
+       non-dominant pair stays above the clear-state crossing with the drawn wiring. The layout of v1
+       and ng is unchanged.
+     - ``ota`` bench at every corner on the extracted core (``ota_phase_margin``).
+   * - 42
+     - Only OTA A was measured on the drawn core, while the two paths are drawn differently and the
+       rows hold for the worse OTA.
+     - serious
+     - The ``ota`` bench opens each OTA's loops in turn in the same extracted core and prints each
+       OTA's figures and the worse of the two as the row's figure.
+     - ``ota`` bench at every corner; ``tests/ota_open.test``.
+   * - 43
+     - The planted common-mode sense swap stopped the drawn-OTA bench with an error, which signoff
+       counts as a crash and not as a catch.
+     - serious
+     - The deck measures only a loop that falls through 0 dB and refuses to measure when the common
+       modes leave VCM, and the bench then exits with no figure, which fails the row.
+     - Fault ``cmfb_sense_swap`` on row ``ota_cm_phase_margin``.
+   * - 44
+     - The model took its OTA gain and noise from the schematic OTA's bench while its ring deck ran the
+       drawn core, and the two OTA decks kept the same body twice.
+     - minor
+     - The model's block benches run the drawn-OTA deck on the same extracted netlist and take the worse
+       OTA's gain and noise, and the deck body is kept once.
+     - ``model`` bench at every corner (``gain_db``, ``noise_ota_uv_estimate``).
+   * - 45
+     - The test runner ignored skipped tests, so a test that needs the build could never fail without
+       it; the crossing script judged the limits itself; the Makefile did not export PDK_ROOT to Yosys.
+     - minor
+     - A skipped test counts as a failure; the crossing table is taken from the table that
+       ``signoff sim`` writes; PDK_ROOT is exported.
+     - ``make test``; ``make crossings``; ``make sequencer`` with PDK_ROOT unset.
