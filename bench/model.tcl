@@ -31,18 +31,17 @@ set frequency 1.00390625e6
 set amplitude [expr {$env(SIGNOFF_VFS) / 2.0}]
 
 # Simulate the blocks at this corner
-# The ring deck runs its own 12 free-ringing updates. A pure decay fits the same radius from 12, 16 or
-# 32, and at ff_hot the 32-update deck took 27 minutes of CPU time on a loaded machine.
+# The ring deck, the longest, runs in a second ngspice process beside the comparator deck and the match
+# sample, so that the benches fit the two cores that a fault gets.
 puts "model: block benches at $env(SIGNOFF_CORNER) in $folder"
 set started [clock milliseconds]
-if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
-                $env(SIGNOFF_NETLIST) $stdcells $env(SIGNOFF_TEMP)} blockValues]} {
-    puts stderr "model: $blockValues"
-    exit 1
+set match {
+    set mismatch [blocks::pathMismatch [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
+                      $env(SIGNOFF_NETLIST) $stdcells]
 }
-if {[catch {blocks::pathMismatch [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
-                $env(SIGNOFF_NETLIST) $stdcells} mismatch]} {
-    puts stderr "model: $mismatch"
+if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
+                $env(SIGNOFF_NETLIST) $stdcells $env(SIGNOFF_TEMP) {} $match} blockValues]} {
+    puts stderr "model: $blockValues"
     exit 1
 }
 set blockSeconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -200,7 +200,7 @@ set loopLog [file join $folder modulator.log]
 set loopRun [start $deck $loopLog]
 
 # Measure the blocks for the model while the loop runs
-# The ring deck runs its own 12 free-ringing updates, as in the model bench.
+# The ring deck runs its own 6 free-ringing updates, as in the model bench.
 puts "modulator: block benches for the model"
 if {[catch {blocks::parameters [file join $folder blocks] $root $env(SIGNOFF_HEADER) \
                 $env(SIGNOFF_NETLIST) $stdcells $env(SIGNOFF_TEMP)} blockValues]} {

@@ -4,9 +4,12 @@ mesring free-ringing resonator, loop open
 * Timing
 * The controls change 15 ns after CK1 rises, just after phi1, as the sequencer launches them.
 .param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u tlaunch=15n
-* Twelve updates of each path fit the radius of 16 within 4e-5 at every corner, and 16 fitted that of 32
-* within 5e-5; the deck runs 11 us.
-.param nclear=6 nring=12
+* Clear for ten periods, because the OTAs' level-shift refresh settles from power-up with a time
+* constant of about 2.5 periods and the radius falls as it settles. At ff_hot it read 2.7e-4 higher after
+* two cleared periods, and 1.2e-4 higher after six, than after twelve.
+* Six free-ringing updates of each path fit radii up to 8e-5 below those of twelve at tt and ff_hot,
+* because a small offset makes the updates alternate about the decay. The deck runs 9.5 us.
+.param nclear=10 nring=6
 .param tclear={tstart+nclear*tck+tlaunch}
 
 * Supply ramp through the package resistance
@@ -60,7 +63,8 @@ Cdoutb doutb 0 20f
 Cp1 P1 0 20f
 Cp2 P2 0 10f
 
-.options method=gear reltol=1e-4
+* KLU gives the same samples as the default solver, 11 % faster.
+.options method=gear reltol=1e-4 klu
 .csparam tstart_c={tstart}
 .csparam tck_c={tck}
 .csparam tclear_c={tclear}
@@ -69,7 +73,8 @@ Cp2 P2 0 10f
 .save v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn)
 + v(xdut.xcore.sumap) v(xdut.xcore.suman) v(xdut.xcore.sumbp) v(xdut.xcore.sumbn)
 * A 5 ns step limit gives the radius of a 1 ns one within 1e-5 with 27 % fewer points.
-.tran 5n {tclear+(nring+2)*tck}
+* The run ends with path B's last holding phase.
+.tran 5n {tstart+(nclear+nring+1)*tck}
 
 .control
 set num_threads=1
@@ -77,7 +82,7 @@ run
 rusage time
 
 * Stop when the transient ended early
-let tend = tclear_c + (nring_c + 2) * tck_c
+let tend = tstart_c + (nclear_c + nring_c + 1) * tck_c
 let reached = tran1.time[length(tran1.time) - 1]
 if reached < tend - 1n
   echo "ring: the transient stopped at $&reached s"

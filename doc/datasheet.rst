@@ -582,7 +582,7 @@ benches on the schematic).
      - 0.99849 / 0.99850
      - 0.99874 / 0.99875
      - 0.99759 / 0.99757
-     - ring bench, 12 updates
+     - ring bench, 6 updates after 10 cleared periods
    * - Path gain mismatch (mismatch_pct)
      - 0.5 %
      - 0.5 %

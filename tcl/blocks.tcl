@@ -36,8 +36,10 @@ proc ::blocks::slurp {path} {
     return $text
 }
 
-# Run one deck in its own folder; fail when ngspice fails, reports an error or stops early
-proc ::blocks::simulate {folder name text} {
+# Start ngspice on one deck in its own folder, with its output in the deck's log
+# The pipeline is opened for writing so that close waits for ngspice and returns its exit status.
+proc ::blocks::start {folder name text} {
+    set folder [file normalize $folder]
     file mkdir $folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
@@ -46,18 +48,37 @@ proc ::blocks::simulate {folder name text} {
     close $handle
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set status [catch {open |[list ngspice -b $deck >& $log] w} run]
     cd $here
     if {$status} {
+        error "blocks: ngspice did not start on $name: $run"
+    }
+    return [list $run $name $log]
+}
+
+# Wait for a started deck; fail when ngspice fails, reports an error or stops early
+proc ::blocks::finish {started} {
+    lassign $started run name log
+    if {[catch {close $run} message]} {
         error "blocks: ngspice failed on $name: $message (see $log)"
     }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
+    set output [slurp $log]
     if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Timestep too small).*$} $output line]} {
         error "blocks: ngspice reported on $name: $line"
     }
     return $output
+}
+
+# Stop a started deck that is no longer wanted
+proc ::blocks::stop {started} {
+    set run [lindex $started 0]
+    catch {exec kill {*}[pid $run]}
+    catch {close $run}
+}
+
+# Run one deck in its own folder to its end
+proc ::blocks::simulate {folder name text} {
+    return [finish [start $folder $name $text]]
 }
 
 # Figures printed as "name = number", each of the required names exactly once
@@ -96,35 +117,63 @@ proc ::blocks::sampledNoise {tempC} {
 }
 
 # Simulate the blocks at the corner and return the model's parameters
-# updates sets the ring bench's free-ringing updates, or keeps the deck's own when empty.
-proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}}} {
+# updates sets the ring bench's free-ringing updates, or keeps the deck's own when empty. A script in
+# beside runs in the caller's scope after the comparator bench, with the ring bench in a second ngspice
+# process beside both.
+proc ::blocks::parameters {folder root header netlist stdcells tempC {updates {}} {beside {}}} {
 
     # OTA gain and thermal noise
-    # The deck refers its noise to the OTA's input; the model takes it at the output, which is the
-    # input of the loop equation since g is 1.
-    puts "blocks: ota bench"
-    set text [slurp [file join $root bench ota.sp]]
-    set text [deck $text $root $header $netlist $stdcells {
-        "rusage time\n.endc"
-        "let noise_out_uv = {$total_plot}.onoise_total*1e6\necho \"noise_out_uv_estimate = $&noise_out_uv\"\nrusage time\n.endc"
-    }]
-    set ota [figures [simulate [file join $folder ota] ota $text] \
-                 {dc_gain_db noise_in_uv_estimate noise_out_uv_estimate}]
+    # The worse of the drawn core's two OTAs, from the ota bench's decks without their loop analyses. The
+    # model takes the noise at the output, which is the input of the loop equation since g is 1.
+    puts "blocks: ota bench on both OTAs of the drawn core"
+    if {[info commands ::otaopen::run] eq ""} {
+        uplevel #0 [list source [file join $root tcl ota_open.tcl]]
+    }
+    set runs [otaopen::run [file join $folder ota] $root $header $netlist 0]
+    set ota [otaopen::worse [dict get $runs a figures] [dict get $runs b figures] \
+                 {dc_gain_db noise_out_uv_estimate}]
 
-    # Comparator offset and delay
-    puts "blocks: comparator bench"
-    set text [deck [slurp [file join $root bench comparator.sp]] $root $header $netlist $stdcells]
-    set comparator [figures [simulate [file join $folder comparator] comparator $text] {offset_mv delay_ns}]
-
-    # Free-ringing radius of each path
-    puts "blocks: ring bench"
+    # Write the ring deck, and start it now when a script runs beside it
+    set ringText [slurp [file join $root bench ring.sp]]
     set substitutions {}
     if {$updates ne ""} {
-        set substitutions [list "nring=12" "nring=$updates"]
+        if {![regexp {\mnring=\d+} $ringText current]} {
+            error "blocks: the ring deck sets no nring"
+        }
+        set substitutions [list $current "nring=$updates"]
     }
-    set text [deck [slurp [file join $root bench ring.sp]] $root $header $netlist $stdcells \
-                  $substitutions]
-    simulate [file join $folder ring] ring $text
+    set ringText [deck $ringText $root $header $netlist $stdcells $substitutions]
+    set ringRun {}
+    if {$beside ne ""} {
+        puts "blocks: ring bench, in a second ngspice process"
+        set ringRun [start [file join $folder ring] ring $ringText]
+    }
+
+    # Comparator offset and delay, then the script beside the ring bench
+    # A failure stops the ring bench, so that its ngspice does not outlive the bench.
+    set status [catch {
+        puts "blocks: comparator bench"
+        set text [deck [slurp [file join $root bench comparator.sp]] $root $header $netlist $stdcells]
+        set comparator [figures [simulate [file join $folder comparator] comparator $text] \
+                            {offset_mv delay_ns}]
+        if {$beside ne ""} {
+            uplevel 1 $beside
+        }
+    } message options]
+    if {$status} {
+        if {$ringRun ne ""} {
+            stop $ringRun
+        }
+        return -options $options $message
+    }
+
+    # Free-ringing radius of each path
+    if {$ringRun eq ""} {
+        puts "blocks: ring bench"
+        simulate [file join $folder ring] ring $ringText
+    } else {
+        finish $ringRun
+    }
     set data [wrdata::read [file join $folder ring ring.txt]]
     set ring [ring::figures [wrdata::column $data ring_a] [wrdata::column $data ring_b]]
 

@@ -48,20 +48,32 @@ proc ::otagmin::shift {low high} {
     return [list $worst $worstName]
 }
 
-# Print the figure, and with --check fail past 10 mV
+# Print each OTA's figure, and with --check fail when either moves past 10 mV
 if {[info exists argv0] && [file tail $argv0] eq "ota_gmin.tcl"} {
     if {![info exists env(SIGNOFF_DIR)] || $argv ni {{} --check}} {
         puts stderr "usage: SIGNOFF_DIR=run-folder tclsh ota_gmin.tcl ?--check?"
         exit 2
     }
-    set folder $env(SIGNOFF_DIR)
-    puts "ota_gmin: comparing the operating points at gmin 1e-12 and 1e-10 in $folder"
-    lassign [::otagmin::shift [::otagmin::read [file join $folder gmin_low.txt]] \
-                 [::otagmin::read [file join $folder gmin_high.txt]]] worst name
-    puts [format "gmin_shift_mv = %.6g" [expr {$worst * 1e3}]]
-    puts "ota_gmin: the worst node is $name"
-    if {$argv eq "--check" && $worst > 0.01} {
-        puts stderr [format "ota_gmin: %s moves by %.3g mV, more than 10 mV" $name [expr {$worst * 1e3}]]
-        exit 1
+    set status 0
+    foreach ota {a b} {
+        set label "OTA [string toupper $ota]"
+        set folder [file join $env(SIGNOFF_DIR) $ota]
+        puts "ota_gmin: comparing the operating points of $label at gmin 1e-12 and 1e-10 in $folder"
+        if {[catch {
+            ::otagmin::shift [::otagmin::read [file join $folder gmin_low.txt]] \
+                [::otagmin::read [file join $folder gmin_high.txt]]
+        } result]} {
+            puts stderr "ota_gmin: $result"
+            exit 1
+        }
+        lassign $result worst name
+        puts [format "gmin_shift_mv_%s = %.6g" $ota [expr {$worst * 1e3}]]
+        puts "ota_gmin: the worst node of $label is $name"
+        if {$argv eq "--check" && $worst > 0.01} {
+            puts stderr [format "ota_gmin: %s of %s moves by %.3g mV, more than 10 mV" $name $label \
+                             [expr {$worst * 1e3}]]
+            set status 1
+        }
     }
+    exit $status
 }

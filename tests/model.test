@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $::root tcl model.tcl]
+source [file join $::root tcl blocks.tcl]
 
 set ::folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
 set ::ideal [dict create vfs 0.4 gain_db 1000 radius_a 1 radius_b 1 mismatch_pct 0 offset_mv 0 \
@@ -128,6 +129,35 @@ test agreement-wrong-phase {a stream taken from the other first phase disagrees}
 test agreement-bad-kind {an instant of unknown kind fails} -body {
     model::agreement $::folder $::root $::ideal {C A} {0.1 0.2} {1} 0
 } -returnCodes error -result {model: instant 0 is of kind 'C', not A or B}
+
+# Divider deck that prints its output after a transient of the given length
+proc dividerDeck {top bottom seconds} {
+    return "divider\nV1 a 0 1\nR1 a b $top\nR2 b 0 $bottom\nC1 b 0 1p\n.control\ntran 1n $seconds\nlet value = v(b)\[length(v(b)) - 1\]\necho \"value = \$&value\"\n.endc\n.end"
+}
+
+puts "model.test: block benches side by side in $::folder"
+
+test blocks-side-by-side {two decks started together each give their own answer} -body {
+    set first [blocks::start [file join $::folder one] one [dividerDeck 3k 1k 1u]]
+    set second [blocks::start [file join $::folder two] two [dividerDeck 1k 3k 1u]]
+    list [dict get [blocks::figures [blocks::finish $second] value] value] \
+        [dict get [blocks::figures [blocks::finish $first] value] value]
+} -result {0.75 0.25}
+
+test blocks-failed-deck {a deck that ngspice rejects fails when it is waited for} -body {
+    set started [blocks::start [file join $::folder broken] broken \
+                     "broken\nV1 a 0 1\nM1 a a 0 0 nomodel\n.control\nop\n.endc\n.end"]
+    blocks::finish $started
+} -returnCodes error -match glob -result {blocks: ngspice * on broken*}
+
+test blocks-stop {a stopped deck ends at once and leaves no figure} -body {
+    set started [blocks::start [file join $::folder long] long [dividerDeck 3k 1k 10]]
+    set process [pid [lindex $started 0]]
+    set begun [clock milliseconds]
+    blocks::stop $started
+    list [expr {[clock milliseconds] - $begun < 5000}] [file exists /proc/$process] \
+        [catch {blocks::figures [blocks::slurp [file join $::folder long long.log]] value}]
+} -result {1 0 1}
 
 file delete -force $::folder
 cleanupTests

@@ -45,5 +45,37 @@ test gmin-absent {a missing listing fails} -body {
     otagmin::read [file join [file dirname [info script]] absent.txt]
 } -returnCodes error -match glob -result {couldn't open*}
 
+# Run the script on a run folder holding the given OTAs' listings
+proc script {otas args} {
+    set folder [file join [temporaryDirectory] gmin_run]
+    file delete -force $folder
+    foreach {ota low high} $otas {
+        file mkdir [file join $folder $ota]
+        foreach name {gmin_low.txt gmin_high.txt} lines [list $low $high] {
+            set channel [open [file join $folder $ota $name] w]
+            puts $channel [join $lines \n]
+            close $channel
+        }
+    }
+    set script [file join [file dirname [file dirname [file normalize [info script]]]] tcl ota_gmin.tcl]
+    set status [catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] $script {*}$args 2>@1} output]
+    file delete -force $folder
+    return [list $status [lsearch -all -inline -regexp [split $output \n] {^gmin_shift_mv|moves by}]]
+}
+
+test gmin-script-both {the script prints each OTA's figure and checks both} -body {
+    list [script {a {{x = 0.5}} {{x = 0.502}} b {{x = 0.5}} {{x = 0.488}}}] \
+        [script {a {{x = 0.5}} {{x = 0.502}} b {{x = 0.5}} {{x = 0.488}}} --check]
+} -result [list {0 {{gmin_shift_mv_a = 2} {gmin_shift_mv_b = 12}}} \
+               {1 {{gmin_shift_mv_a = 2} {gmin_shift_mv_b = 12} {ota_gmin: x of OTA B moves by 12 mV, more than 10 mV}}}]
+
+test gmin-script-order {a move past 10 mV in OTA A fails the check as well} -body {
+    script {a {{x = 0.5}} {{x = 0.511}} b {{x = 0.5}} {{x = 0.503}}} --check
+} -result {1 {{gmin_shift_mv_a = 11} {ota_gmin: x of OTA A moves by 11 mV, more than 10 mV} {gmin_shift_mv_b = 3}}}
+
+test gmin-script-missing {a run folder without OTA B's listings fails} -body {
+    script {a {{x = 0.5}} {{x = 0.501}}} --check
+} -result {1 {{gmin_shift_mv_a = 1}}}
+
 file delete {*}$::written
 cleanupTests

@@ -20,6 +20,16 @@ test radius-growing {a growing ring fits above one} -body {
     expr {abs([ring::radius [decay -0.3 1.004 32]] - 1.004) < 1e-12}
 } -result 1
 
+test radius-offset-short {an offset pulls a short fit below the radius, and a long one less so} -body {
+    set states {0.4}
+    for {set k 1} {$k < 12} {incr k} {
+        lappend states [expr {-0.998 * [lindex $states end] + 2e-4}]
+    }
+    set short [ring::radius [lrange $states 0 5]]
+    set long [ring::radius $states]
+    list [format %.5f $short] [format %.5f $long] [expr {$short < $long && $long < 0.998}]
+} -result {0.99790 0.99795 1}
+
 test radius-wrong-sign {a ring without sign alternation fits a negative radius} -body {
     expr {[ring::radius [decay 0.4 -0.99 32]] < 0}
 } -result 1
