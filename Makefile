@@ -92,8 +92,10 @@ mismatch: build
 	@cat build/mismatch/spec/table.md
 
 # Run the block benches at the crossings of the ranges and tabulate them in the design notes
+CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_cold
 crossings: build
-	-$(SIGNOFF) sim crossings/crossings.toml ring ota comparator clockgen -j $${JOBS:-4} --out build/crossings
+	-$(SIGNOFF) sim crossings/crossings.toml ring ota comparator clockgen -j $${JOBS:-4} --out build/crossings \
+	    --corner $(CROSSINGS)
 	tclsh scripts/crossings.tcl
 
 # Read the test-mode streams with CK2-to-CK1 gaps of 0, 5 and 10 ns at typical

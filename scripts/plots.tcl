@@ -7,14 +7,14 @@ foreach name {numbers wrdata ring demod sndr model} {
 }
 
 # Run folders, by default those of the last sign-off
-# model holds model/model.par from the model bench, ring_* hold ring.txt, ota holds loop_diff_1..3.
+# model holds model_sampled/model.par from the model bench, ring_* hold ring.txt, ota holds loop_diff_1..3 of OTA A.
 set runs [file join $root build signoff mesring spec]
 set folders [dict create \
     model        [file join $runs model tt] \
     ring_tt      [file join $runs ring tt] \
     ring_ss_cold [file join $runs ring ss_cold] \
     ring_ff_hot  [file join $runs ring ff_hot] \
-    ota          [file join $runs ota tt]]
+    ota          [file join $runs ota tt a]]
 
 set work [file join $root build plots]
 set docs [file join $root doc]
@@ -74,7 +74,7 @@ proc plot {name commands} {
 
 # Read the model's parameters from a model bench run
 proc modelValues {folder} {
-    set path [file join $folder model model.par]
+    set path [file join $folder model_sampled model.par]
     if {![file readable $path]} {
         fail "model: cannot read $path"
     }
@@ -257,7 +257,7 @@ foreach entry $series {
 set first [lindex $series 0 4]
 lappend commands [format {%g * 0.995**x with lines dashtype 2 linecolor rgb "#808080" title "r = 0.995 limit"} $first]
 set plotLine [join $commands ", \\\n     "]
-plot ring_decay "set title \"Free ringing, loop open, one kick (schematic)\"
+plot ring_decay "set title \"Free ringing, loop open, one kick (extracted core)\"
 set xlabel \"Update of the path\"
 set ylabel \"|v| (V differential)\"
 set xrange \[0:32\]
@@ -278,7 +278,7 @@ dict for {state label} $states {
     puts "plots: ota loop in the $label state, [llength $rows] points"
 }
 set plotLine [join $commands ", \\\n     "]
-plot ota_loop "set title \"OTA differential loop gain (solid) and phase (dashed), tt (schematic)\"
+plot ota_loop "set title \"OTA A differential loop gain (solid) and phase (dashed), tt (extracted)\"
 set xlabel \"Frequency (Hz)\"
 set ylabel \"Loop gain (dB)\"
 set y2label \"Loop phase (deg)\"
