@@ -1200,10 +1200,10 @@ left at the end of the integrating phase. The crossings' ``ota`` bench is the sc
 the drawn core's wiring: 76.2 degrees in the clear state and 70.3 dB at fast and hot with 1.08 V, and
 78.9 degrees with a 5.79 MHz integrating crossing at fast and hot with slow passives.
 
-The gmin comparison of the bench's operating point (``make gmin``) now fails. The comparator's node qn,
-between two devices of its NAND latch that are both off, moves by 14.7 mV at tt (117 mV at ss_cold)
-against the 10 mV allowed, while every node of the OTA moves by less than 0.5 mV. It stands in
-``signoff/pending``.
+The gmin comparison of the bench's operating point (``make gmin``) then failed. The comparator's node
+qn, between two devices of its NAND latch that are both off, moved by 14.7 mV at tt (117 mV at ss_cold)
+against the 10 mV allowed, while every node of the OTA moved by less than 0.5 mV. See Both OTAs on the
+drawn core for the fix.
 
 Under the planted common-mode sense swap the outputs sit at ground, and ngspice reported the
 loop-gain measure that found no crossing as an error, so the bench stopped as a crashed run, which
@@ -1213,6 +1213,117 @@ the deck refuses to measure. Every row of the bench then fails as not measured, 
 run. A scratch configuration outside the project with the ``ota`` bench and this fault alone
 (``signoff run --only spec,faults``) counted the fault as caught, and the unpatched bench gave the same
 67.58 degrees at tt as before the change.
+
+Both OTAs on the drawn core
+---------------------------
+
+The ``ota`` bench measured OTA A alone, while the two paths are drawn differently and the OTA rows hold
+for the worse of the two. ``tcl/ota_open.tcl`` now opens each OTA's loops in turn in the same extracted
+core, with path B's own phases, comparator strobe and routes, and runs the two decks side by side, one
+ngspice thread each. The bench prints every figure of each OTA with the suffix ``_a`` or ``_b`` and the
+row's figure as the worse of the two: the lower gain, margin and crossing, the higher supply, noise and
+gmin shift. One deck, ``bench/ota_drawn.sp``, serves both OTAs, the model and the crossings, and the
+schematic OTA's deck is gone. ``signoff sim`` of ``ota``, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, OTA A / OTA B
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain, worst state (dB)
+     - 77.64 / 77.64
+     - 80.15 / 80.15
+     - 71.85 / 71.85
+   * - differential margin, holding state (deg)
+     - 74.92 / 74.88
+     - 76.48 / 76.46
+     - 74.19 / 74.14
+   * - differential margin, integrating state (deg)
+     - 91.02 / 91.03
+     - 94.89 / 94.92
+     - 89.75 / 89.76
+   * - differential margin, clear state (deg)
+     - 67.58 / 67.69
+     - 71.13 / 71.23
+     - 65.97 / 66.09
+   * - integrating crossing (MHz)
+     - 6.88 / 6.90
+     - 7.10 / 7.13
+     - 6.63 / 6.65
+   * - common-mode margin, worst state (deg)
+     - 89.66 / 89.63
+     - 91.63 / 91.61
+     - 89.40 / 89.36
+   * - supply (uA)
+     - 70.96 / 70.95
+     - 61.94 / 61.94
+     - 79.89 / 79.88
+   * - input noise, estimate from .noise (uV)
+     - 80.19 / 80.53
+     - 73.21 / 73.55
+     - 90.51 / 90.91
+   * - ngspice CPU (s)
+     - 161.5 / 159.4
+     - 173.9 / 181.2
+     - 127.3 / 126.6
+
+The two OTAs agree within 0.12 degrees and 0.01 dB, so the drawing of the two paths does not split
+them. OTA A's gain at tt reads 77.64 dB here against 77.91 dB before. No device changed: the
+integrating state's summing nodes settle at 0.617 V in this run and at 0.589 V in the earlier one,
+depending on the path that ngspice takes to the operating point, because about 11 nA leaves each
+summing node through the bench's 1 MOhm DC path. That state has the lowest gain of the three, so the
+row follows it. The bench does not pin the operating point further, and both values meet the row.
+
+Under the planted common-mode sense swap both OTAs' decks refuse and the bench prints no figure, which
+fails ``ota_cm_phase_margin`` at every corner (scratch configuration with the ``ota`` bench and this
+fault alone, ``signoff run --only faults``).
+
+The model's block benches run the same deck on the same extracted core with the loop-gain sweeps and
+the gmin operating points left out, and take the worse OTA's DC gain and output noise. The figures equal
+the full bench's at tt and ss_cold (77.6427 dB and 352.7 uV, 80.1465 dB and 318.0 uV), in about 70 s
+of wall time.
+
+The gmin comparison (``make gmin``) failed on the comparator's node qn, which sits between two off
+devices of the NAND latch once the comparator has decided in the holding state, as it does in the loop.
+No state of the loop drives that node, so the deck now holds qn at its precharge level through 1 MOhm
+while strobed, as it already pulled op, and pulls on towards the supply as well, because with qn held
+alone OTA A's latch at ss_cold decided one way at gmin 1e-12 and the other at 1e-10. Once the latch has
+decided, the resistors carry no current. The largest move of any node is now 0.49, 0.45 and 8e-6 mV at
+tt, ss_cold and ff_hot for either OTA, at the other path's output, against the 10 mV allowed.
+
+Shorter ring deck and model block benches
+-----------------------------------------
+
+The ring fault's deck took 779 s of CPU and the model fault's block benches 776 s at their first corner
+in the faults group of the CI run of commit 65ff6ef, so the faults group ran 21 minutes. The ring deck
+now rings for 6 updates of each path in place of 12, ends with path B's last holding phase, and solves
+with KLU. Six updates fit radii up to 8e-5 below those of twelve at tt and ff_hot, because a small
+offset (about 0.17 mV at tt) makes the per-update ratio alternate about the decay. The error is in the
+safe direction against the 0.995 limit.
+
+Shortening the clear periods showed a settling hazard. The OTAs' level-shift refresh settles from
+power-up with a time constant of about 2.5 periods, and the radius falls as it settles: at ff_hot the
+deck read 2.7e-4 higher after two cleared periods and 1.2e-4 higher after six than after twelve. The
+deck now clears for ten periods, which reads 0.99747 / 0.99825 at ff_hot against 0.997458 / 0.998236
+after twelve. The earlier figures, with six cleared periods, were about 1.2e-4 optimistic at ff_hot.
+
+With the default solver the ring deck stopped with 'Timestep too small' at 0.682 us, in the supply ramp,
+at ss_cold on the current build, before and after the cut. With KLU it runs to its end. KLU gave the
+same samples within 0.1 uV at tt and took 11 % less CPU time. The cause of the stop is not found. The
+``startup`` bench at ss_cold and a 4 us run of the modulator deck at ss_cold ran through the same ramp
+with the default solver.
+
+The model bench runs the ring deck in a second ngspice process while the comparator deck and the match
+sample run in the first, after the two OTA decks. Its block benches took 199 s of wall time at tt
+against 474 s before (ring 122 s, comparator 39 s and match sample 91 s of CPU, the OTAs 67 and 66 s).
+The ring deck took 108, 124 and 110 s of CPU at tt, ss_cold and ff_hot with six cleared periods, and 182
+s at ff_hot with ten while three other runs shared the machine. Under the planted open 2CF unit the ring
+deck gives radius_a 0.742 at tt and the model 15.9 dB of SNDR, so both faults still fail their rows.
+The model's SNDR at tt moved from 52.21 to 51.88 dB with the new radius, gain and noise. Seeds 2 and 3 of
+the same model give 52.63 and 54.61 dB, and a radius 1e-4 either way 51.92 and 52.54 dB, so the move is
+within the spread of a one-bit loop of this order, and the stretch row of 52 dB is missed at tt.
 
 Crossings
 ---------

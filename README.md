@@ -99,7 +99,7 @@ Runs outside CI:
 | Target | What it runs |
 |---|---|
 | `make switch-sweep` | on-resistance of every resonator switch type over the common mode, at ss_cold and ff_hot |
-| `make gmin` | the OTA testbench's operating point at gmin 1e-12 and 1e-10, every node within 10 mV |
+| `make gmin` | each drawn OTA's testbench operating point in the holding state at gmin 1e-12 and 1e-10, every node within 10 mV |
 | `make layout-png` | redraws `doc/resonator_layout.png` from the resonator core's GDS, flattened by Magic and drawn with gnuplot |
 | `make plots` | redraws the datasheet's plots with gnuplot from the last sign-off's run folders |
 | `make crossings` | the block benches at the crossings of the specification's ranges, tabulated in the design notes |
