@@ -552,10 +552,14 @@ Model
 A real-number SystemVerilog model (model/mesring_model.sv, run by Icarus) serves the chip's
 simulations. Each path follows v[k] = -r v[k-1] - g x[k] + g vfs y[k-1], with the OTA's finite gain,
 the path's pole radius, the path gain mismatch, the comparator's offset and delay and a seeded thermal
-noise source. The model bench takes every parameter from block benches at the same corner, except the
-path mismatch, which is set at the specification's 3-sigma limit of 0.5 % as a stated worst case. The
-thermal noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the
-sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
+noise source. The model bench takes every parameter from block benches at the same corner, on the
+drawn core, extracted: the OTA's DC gain and noise from the worse of the two drawn OTAs, each path's
+pole radius from the ring deck, the comparator's offset and delay from the comparator deck, and the
+path gain mismatch from one fixed-seed mismatch sample of the match deck. It runs the model once with
+that sampled mismatch, which gives ``sndr_db``, and once with the mismatch at the specification's
+3-sigma limit of 0.5 %, as a stated worst case, which gives ``sndr_mismatch_limit_db``. The thermal
+noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the sampled
+kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The parameters below come from the model bench at each corner (the last CI run's ``model`` bench, block
 benches on the schematic).
