@@ -162,7 +162,7 @@ puts $handle "mesring modulator at -6 dBFS
 .include $env(SIGNOFF_NETLIST)
 .include $stdcells
 [join $parents \n]
-.param tone_amp=$amplitude tone_phase=$tonePhase test_rise=1
+.param tone_amp=$amplitude tone_phase=$tonePhase test_rise=1 tramp=1u
 .include [file join $root bench stimulus.inc]
 
 * loop, idle controls and output drivers
@@ -289,7 +289,7 @@ puts $handle "mesring sequencer, idle
 .include $env(SIGNOFF_HEADER)
 .include $stdcells
 .include $sequencerNetlist
-.param tone_amp=0 tone_phase=0 test_rise=1
+.param tone_amp=0 tone_phase=0 test_rise=1 tramp=1u
 .include [file join $root bench stimulus.inc]
 
 * sequencer and its inputs

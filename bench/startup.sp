@@ -2,7 +2,7 @@ mesring start-up from a supply ramp
 .include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp
-.param tone_amp=0 tone_phase=0 test_rise=1
+.param tone_amp=0 tone_phase=0 test_rise=1 tramp=1u
 .include $ROOT/bench/stimulus.inc
 .include $ROOT/bench/mesring.inc
 

@@ -1,7 +1,8 @@
 * mesring bench stimulus
 
 * Timing
-.param tck=500n tgap=5n tedge=1n tramp=1u tstart=1u
+* The including deck sets the supply ramp's length, tramp.
+.param tck=500n tgap=5n tedge=1n tstart=1u
 .param tone_freq=1.00390625meg
 
 * Supply ramp through the package resistance

@@ -2,7 +2,9 @@ mesring test mode
 .include $ROOT/cells/modulator.sp
 .include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/cells/mesring.sp
-.param tone_amp=0 tone_phase=0 test_rise=2u
+* Ramp the supply in 0.5 us, because the 1 us ramp stops this deck with 'Timestep too small' (trouble
+* with node vdd) at 0.72 us at ss_cold, with the default solver and with KLU alike.
+.param tone_amp=0 tone_phase=0 test_rise=2u tramp=0.5u
 .include $ROOT/bench/stimulus.inc
 .include $ROOT/bench/mesring.inc
 

@@ -557,7 +557,10 @@ drawn core, extracted: the OTA's DC gain and noise from the worse of the two dra
 pole radius from the ring deck, the comparator's offset and delay from the comparator deck, and the
 path gain mismatch from one fixed-seed mismatch sample of the match deck. It runs the model once with
 that sampled mismatch, which gives ``sndr_db``, and once with the mismatch at the specification's
-3-sigma limit of 0.5 %, as a stated worst case, which gives ``sndr_mismatch_limit_db``. The thermal
+3-sigma limit of 0.5 %, as a stated worst case, which gives ``sndr_mismatch_limit_db``. A path's gain
+mismatch scales its input and its DAC feedback alike, so it scales that path's state and leaves the
+one-bit decisions as they are, apart from the comparator's offset and the noise. The two SNDR figures
+therefore agree to the last digit printed at every corner. The thermal
 noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the sampled
 kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
