@@ -1325,6 +1325,19 @@ The model's SNDR at tt moved from 52.21 to 51.88 dB with the new radius, gain an
 the same model give 52.63 and 54.61 dB, and a radius 1e-4 either way 51.92 and 52.54 dB, so the move is
 within the spread of a one-bit loop of this order, and the stretch row of 52 dB is missed at tt.
 
+Test-mode supply ramp at ss_cold
+--------------------------------
+
+The clean-clone CI run of commit 7823593 failed one row: the test-mode deck at ss_cold stopped with
+'Timestep too small' (trouble with node vdd) at 0.725 us, in its 1 us supply ramp, so ``test_mode`` had
+no figure there. The ring deck had stopped the same way at 0.682 us before it took KLU, and the startup
+and modulator decks, which share the same ramp, ran through it. Copies of the deck cut to 1.6 us stopped
+at the same point with KLU (0.758 us) and with a maximum order of 2, and got through with a 1 ns step
+limit (twice the CPU time), with a 2 us ramp, and with a 0.5 us ramp, which also ran at tt and ff_hot.
+The test-mode deck now ramps the supply and the bias current in 0.5 us, and each deck that includes
+the shared stimulus sets its own ramp. The cause of the stop, a point of the ramp where some node of
+the loop moves too fast for the solver, is not found, like that of the earlier stops at the clock edges.
+
 Crossings
 ---------
 

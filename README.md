@@ -60,7 +60,8 @@ The modulator bench
 simulates the analog loop with tie cells in place of the clock-gated sequencer and adds the sequencer's
 idle power from a run of its own. It also runs the model with the corner's block parameters on the same
 sampling instants and prints the gap between the two demodulated magnitudes. The OTA figures come from
-the OTA testbench in the holding, integrating and clear states of its path. The model's SNDR carries
+the OTA testbench, which opens each OTA's loops in the extracted core in turn, in the holding,
+integrating and clear states of its path. The model's SNDR carries
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
 Every figure above is from the clean-clone CI run of commit 0c50a2e (`signoff run`), whose circuit
@@ -89,8 +90,8 @@ that everything that failed stands in `signoff/pending`.
     make deps check    # install, build, run the tests and the whole sign-off
 
 `make main` prints the demodulated magnitude, its error against the sampled input and the supply power
-at typical. It takes about an hour on one core, with a second core busy for its first ten minutes while
-the model's block benches run. The bench writes a line to its log (`command.log` in the run folder)
+at typical. It takes 70 to 80 minutes of CPU on one core, with a second core busy for its first ten
+minutes while the model's block benches run. The bench writes a line to its log (`command.log` in the run folder)
 for every 10 us of simulated time. `make check` runs the Tcl tests in `tests/` and then
 `signoff run` on every configuration in `signoff/`, which simulates every bench at the three corners.
 
