@@ -166,12 +166,12 @@ the comparator strobes in the gaps.
 Performance
 -----------
 
-Each figure below was made by the named bench of the sign-off configuration with ``signoff sim`` at
-the corner of its column. The source says whether the figure comes from the model, the schematic
-(transistors with estimated wire loads) or the extracted layout. In the whole-circuit benches
-(``modulator``, ``ring``, ``startup``, ``testmode``, ``match`` and ``loop``) the resonator core is
-simulated from its schematic, which carries no wire loads because they belong to the drawn core, so
-those figures are marked "schematic core, no wiring".
+Each figure below comes from the clean-clone CI run of commit 0c767c1 (``.ci/run``, ``signoff run`` of
+both configurations) at the corner of its column. The source says whether the figure comes from the
+model, the schematic (transistors with estimated wire loads) or the extracted layout. "Extracted core"
+marks the benches that simulate the drawn resonator core from its extraction, with the parallel fingers
+merged, and the comparators, DAC logic, clock generator and bias from their schematics. The OTA rows take
+the worse of OTA A and OTA B, each measured in the same extracted core.
 
 Rows of the specification:
 
@@ -188,109 +188,109 @@ Rows of the specification:
      - Source
    * - Demodulated magnitude error, -6 dBFS at 1.00390625 MHz, 512 samples after 32 (demod_error_typical, demod_error)
      - 0.2 dB at tt, 0.5 dB at every corner
-     - 0.010 dB
-     - 0.020 dB
-     - 0.002 dB
+     - 0.040 dB
+     - 0.059 dB
+     - 0.046 dB
      - modulator
-     - schematic core, no wiring
+     - extracted core
    * - SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS (sndr)
      - at least 48 dB
-     - 54.2 dB
-     - 53.4 dB
-     - 55.9 dB
+     - 51.9 dB
+     - 52.8 dB
+     - 52.8 dB
      - model
-     - model, parameters from the schematic
+     - model, parameters from the extracted core
    * - SNDR, stretch (sndr_stretch)
      - at least 52 dB
-     - 54.2 dB
-     - 53.4 dB
-     - 55.9 dB
+     - 51.9 dB
+     - 52.8 dB
+     - 52.8 dB
      - model
-     - model, parameters from the schematic
+     - model, parameters from the extracted core
    * - Model against transistors, demodulated magnitude (model_agreement)
      - 0.3 dB
-     - 0.020 dB
-     - 0.014 dB
-     - 0.018 dB
+     - 0.044 dB
+     - 0.062 dB
+     - 0.066 dB
      - modulator
-     - model and schematic core, no wiring
+     - model and extracted core
    * - Free-ringing pole radius per update, path A / path B (pole_radius_a, pole_radius_b)
      - 0.995 to 1.005
-     - 0.99849 / 0.99850
-     - 0.99874 / 0.99875
-     - 0.99759 / 0.99757
+     - 0.99862 / 0.99932
+     - 0.99891 / 0.99953
+     - 0.99747 / 0.99825
      - ring
-     - schematic core, no wiring
+     - extracted core
    * - Ringing centre, distance from fs/4 (ring_centre)
      - 1 %
-     - 0.00003 %
-     - 0.00003 %
-     - 0.00028 %
+     - 0.0111 %
+     - 0.0099 %
+     - 0.0124 %
      - ring
-     - schematic core, no wiring
+     - extracted core
    * - Pole radius error abs(r - 1) of the drawn core, worse path (core_pole_radius)
      - 0.5 %
-     - 0.214 %
-     - 0.196 %
-     - 0.362 %
+     - 0.137 %
+     - 0.108 %
+     - 0.252 %
      - core
      - extracted
-   * - OTA DC gain under the resonator load (ota_gain)
+   * - OTA DC gain under the resonator load, worse OTA (ota_gain)
      - at least 60 dB
-     - 78.63 dB
-     - 81.42 dB
-     - 71.06 dB
+     - 77.64 dB
+     - 80.15 dB
+     - 71.85 dB
      - ota
-     - schematic
-   * - OTA differential phase margin, worst of the holding, integrating and clear states (ota_phase_margin)
+     - extracted core
+   * - OTA differential phase margin, worst of the holding, integrating and clear states, worse OTA (ota_phase_margin)
      - at least 60 deg
-     - 66.45 deg
-     - 71.39 deg
-     - 61.92 deg
+     - 67.58 deg
+     - 71.13 deg
+     - 65.97 deg
      - ota
-     - schematic
-   * - OTA common-mode phase margin (ota_cm_phase_margin)
+     - extracted core
+   * - OTA common-mode phase margin, worse OTA (ota_cm_phase_margin)
      - at least 60 deg
-     - 92.54 deg
-     - 93.29 deg
-     - 91.37 deg
+     - 89.63 deg
+     - 91.61 deg
+     - 89.32 deg
      - ota
-     - schematic
+     - extracted core
    * - Start-up, both output common modes within 20 mV of VCM (start_up)
      - 8 us
-     - 0.75 us
-     - 1 us
+     - 1.00 us
+     - 0.50 us
      - 1.25 us
      - startup
-     - schematic core, no wiring
+     - extracted core
    * - Test-mode decisions following + + - - (test_mode)
      - 64 of 64
      - 64
      - 64
      - 64
      - testmode
-     - schematic core, no wiring
+     - extracted core
    * - Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples (path_mismatch)
      - +/-0.5 %
-     - -0.159 to +0.155 %
+     - -0.219 to +0.184 %
      -
      -
      - match
-     - schematic core, no wiring
+     - extracted core
    * - Supply power, clock generator and sequencer included (power)
      - 220 uW at tt
-     - 151.0 uW
-     - 116.7 uW
-     - 191.1 uW
+     - 202.5 uW
+     - 160.0 uW
+     - 253.0 uW
      - modulator
-     - schematic core, no wiring
+     - extracted core
    * - Supply power, stretch (power_stretch)
      - 120 uW at tt
-     - 151.0 uW, not met
+     - 202.5 uW, not met
      -
      -
      - modulator
-     - schematic core, no wiring
+     - extracted core
    * - Failed checks of the sequencer bench, reset test included (sequencer_bench)
      - 0
      - 0
@@ -320,16 +320,9 @@ Rows of the specification:
      - flow
      - stock OpenROAD flow
 
-The specification asks for the demodulated magnitude, the pole radius, the OTA rows and the mismatch on
-the extracted resonator. The modulator, ring, ota and match benches now simulate the drawn core,
-extracted, but the figures above come from the last CI run, in which they simulated the core's
-schematic, as each row's label says. On the extracted core the first OTA missed its differential
-margin (47.3, 57.5 and 41.1 degrees at tt, ss_cold and ff_hot). The OTA now runs its input pair at 18 uA
-with 1.2 pF compensation capacitors, and single-bench runs on the extracted core (``signoff sim`` of
-``ota``) give 67.6, 71.1 and 66.0 degrees, with 77.9, 80.1 and 71.8 dB of gain and 89.7, 91.6 and 89.4
-degrees of common-mode margin. Each OTA then draws 71.0 uA at tt.
-The sequencer's rows are taken at one corner because the flow times its own slow and fast corners and
-RTL simulation has none.
+The stretch rows are missed: the model's SNDR at tt by about 0.1 dB, within the spread that the noise
+seed alone gives, and the power by the OTAs' current. The sequencer's rows are taken at one corner
+because the flow times its own slow and fast corners and RTL simulation has none.
 
 Rows of the design:
 
@@ -346,25 +339,25 @@ Rows of the design:
      - Source
    * - Demodulated I and Q, worse component error (demod_components)
      - 0.5 dB
-     - 0.149 dB
-     - 0.280 dB
-     - 0.092 dB
+     - 0.226 dB
+     - 0.380 dB
+     - 0.177 dB
      - modulator
-     - schematic core, no wiring
+     - extracted core
    * - Largest state, loop closed from a cleared state with the input at VCM (loop_idle_state)
      - 0.6 V
      - 0.40 V
      -
      -
      - loop
-     - schematic core, no wiring
+     - extracted core
    * - Path A / path B decisions demodulated by a 0.2 V square wave at fs/4 (loop_polarity_a, loop_polarity_b)
      - -1 to -0.2
-     - -0.6 / -0.4
+     - -0.4 / -0.4
      -
      -
      - loop
-     - schematic core, no wiring
+     - extracted core
    * - Comparator delay, 1 mV beyond the offset (comparator_delay, comparator_delay_typical)
      - 10 ns, 5 ns at tt
      - 0.539 ns
@@ -408,19 +401,14 @@ Rows of the design:
      - clockgen
      - schematic
 
-The drawn core measures 336,879 um2 (793.5 x 431.3 um) and is clean in DRC and LVS. The sequencer
-synthesizes to 12 flip-flops and 3 latches in 58 kit cells.
-
-Every figure of the table comes from the clean-clone CI run of commit 0c50a2e (``signoff run``): the drawn core's
-from ``signoff/resonator.toml`` on the current layout (extracted), the others from
-``signoff/mesring.toml`` (schematic core).
+The drawn core measures 365,820 um2 and is clean in DRC and LVS (``signoff/resonator.toml``, SIGNOFF
+PASS in the same run). The sequencer synthesizes to 12 flip-flops and 3 latches in 58 kit cells.
 
 Power
 -----
 
-The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (schematic core,
-no wiring, the CI run of commit 0c50a2e). The OTA currents come from
-the ota bench.
+The modulator bench meters each block's supply over the 512-sample window at -6 dBFS (extracted core,
+the CI run of commit 0c767c1). Each OTA's current comes from the ``ota`` bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -430,31 +418,31 @@ the ota bench.
      - tt
      - ss_cold
      - ff_hot
-   * - OTA A and OTA B, each
+   * - OTA A / OTA B, each (ota bench)
      - 75 uA
-     - 51.4 uA
-     - 43.5 uA
-     - 58.5 uA
+     - 71.0 / 71.0 uA
+     - 61.9 / 61.9 uA
+     - 79.9 / 79.9 uA
    * - resonator (both OTAs and the switches)
      -
-     - 103.13 uA
-     - 86.87 uA
-     - 118.36 uA
+     - 142.52 uA
+     - 123.69 uA
+     - 161.33 uA
    * - comparators
      -
-     - 0.30 uA
+     - 0.29 uA
      - 0.24 uA
-     - 0.41 uA
+     - 0.40 uA
    * - DAC logic
      -
-     - 1.71 uA
-     - 1.45 uA
-     - 2.16 uA
+     - 2.25 uA
+     - 1.95 uA
+     - 2.76 uA
    * - clock generator
      -
-     - 5.39 uA
-     - 4.35 uA
-     - 7.84 uA
+     - 8.40 uA
+     - 7.07 uA
+     - 11.14 uA
    * - bias
      -
      - 15.06 uA
@@ -472,14 +460,14 @@ the ota bench.
      - 0.05 uA
    * - bias, comparators, clock generator, DAC logic and idle sequencer together
      - 25 uA
-     - 22.66 uA
-     - 21.20 uA
-     - 26.37 uA
+     - 26.20 uA
+     - 24.41 uA
+     - 30.27 uA
    * - total supply power
      - 220 uW (stretch 120 uW)
-     - 151.0 uW
-     - 116.7 uW
-     - 191.1 uW
+     - 202.5 uW
+     - 160.0 uW
+     - 253.0 uW
 
 Test mode
 ---------
@@ -564,8 +552,8 @@ therefore agree to the last digit printed at every corner. The thermal
 noise is an estimate from .noise of the OTA and its switches in the integrating phase plus the sampled
 kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The parameters below come from the model bench at each corner (the last CI run's ``model`` bench, block
-benches on the schematic).
+The parameters below come from the model bench at each corner (the CI run of commit 0c767c1, block
+decks on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -580,46 +568,51 @@ benches on the schematic).
      - 0.4 V
      - 0.4 V
      - corner
-   * - OTA DC gain (gain_db)
-     - 78.63 dB
-     - 81.42 dB
-     - 71.06 dB
-     - ota bench
+   * - OTA DC gain, worse OTA (gain_db)
+     - 77.64 dB
+     - 80.15 dB
+     - 71.85 dB
+     - ota deck on the extracted core
    * - Pole radius, path A / path B (radius_a, radius_b)
-     - 0.99849 / 0.99850
-     - 0.99874 / 0.99875
-     - 0.99759 / 0.99757
-     - ring bench, 6 updates after 10 cleared periods
-   * - Path gain mismatch (mismatch_pct)
-     - 0.5 %
-     - 0.5 %
-     - 0.5 %
-     - specification's limit
+     - 0.99862 / 0.99932
+     - 0.99891 / 0.99953
+     - 0.99747 / 0.99825
+     - ring deck, 6 updates after 10 cleared periods
+   * - Path gain mismatch, one fixed-seed sample (mismatch_pct)
+     - 0.019 %
+     - -0.005 %
+     - -0.020 %
+     - match deck, one sample
    * - Comparator offset (offset_mv)
      - -0.249 mV
      - 0.002 mV
      - -0.249 mV
-     - comparator bench
+     - comparator deck
    * - Comparator delay (delay_ns)
      - 0.539 ns
      - 1.076 ns
      - 0.340 ns
-     - comparator bench
+     - comparator deck
    * - Thermal noise at the output, estimate (noise_uv)
-     - 522 uV
-     - 465 uV
-     - 593 uV
-     - ota bench .noise and kT/C
+     - 386 uV
+     - 349 uV
+     - 438 uV
+     - ota deck .noise and kT/C
    * - of which the OTA and switches, estimate
-     - 498 uV
-     - 442 uV
-     - 567 uV
-     - ota bench .noise
+     - 353 uV
+     - 318 uV
+     - 403 uV
+     - ota deck .noise, worse OTA
    * - of which sampled kT/C, estimate
      - 158 uV
      - 145 uV
      - 172 uV
      - kT/C
+   * - SNDR with the sampled mismatch / at 0.5 % (sndr_db, sndr_mismatch_limit_db)
+     - 51.89 / 51.89 dB
+     - 52.79 / 52.79 dB
+     - 52.76 / 52.76 dB
+     - model
    * - Noise seed
      - 1
      - 1
@@ -631,8 +624,8 @@ Plots
 
 ``make plots`` redraws the plots below with ``scripts/plots.tcl``, from the runs of the last sign-off
 in ``build/signoff`` or from run folders that you give it. The plots below were drawn from the model,
-ring and OTA run folders of the last CI run (the circuit of this datasheet, schematic core), with the model's
-typical parameters from that run (pole radius 0.99849).
+ring and OTA run folders of the CI run of commit 0c767c1 (extracted core), with the model's typical
+parameters from that run (pole radius 0.99862 / 0.99932).
 
 .. figure:: model_spectrum.png
 
@@ -647,10 +640,10 @@ typical parameters from that run (pole radius 0.99849).
 
 .. figure:: ring_decay.png
 
-   Free ringing of each path at the three corners (ring bench, schematic), loop open, after one kick.
+   Free ringing of each path at the three corners (ring bench, extracted core), loop open, after one kick.
    The dashed line is the decay at the specification's lowest radius, 0.995.
 
 .. figure:: ota_loop.png
 
-   OTA differential loop gain and phase at tt (ota bench, schematic) in the holding, integrating and
+   OTA A's differential loop gain and phase at tt (ota bench, extracted core) in the holding, integrating and
    clear states of its path.

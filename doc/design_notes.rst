@@ -684,6 +684,97 @@ that run, extracted core:
 The drawn core's area in that run was 347,750 um2. The modulator's loop deck took 304k, 303k and 310k
 time points at tt, ss_cold and ff_hot, 19 to 20 % of them rejected.
 
+Run of both drawn OTAs
+~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 0c767c1 (``.ci/run``, empty HOME, read-only shared folder beside it,
+eight cores) passed with exit 0 in 76 minutes: SIGNOFF PASS for ``signoff/mesring.toml`` (29 of 29 spec
+items, 4 of 4 faults caught) and for ``signoff/resonator.toml``. The spec group of
+``signoff/mesring.toml`` took 4063 s and its faults group 500 s, 8.3 minutes against the aim of 8. Every
+OTA row was met at every corner for the worse of OTA A and OTA B (65.97 degrees of differential margin at
+ff_hot the least), and the planted common-mode sense swap was caught. The modulator's loop deck took
+3960, 3954 and 3981 s of ngspice time at tt, ss_cold and ff_hot with 301,259, 302,805 and 308,044 time
+points, 19 to 20 % of them rejected, against 4993, 4909 and 4916 s in the run of commit 65ff6ef. The
+ngspice runs of the whole CI took 34,600 s (577 minutes) of CPU. The run of commit 7823593 before it, the
+same circuit with the 1 us ramp in the test-mode deck, took 76 minutes and failed only ``test_mode`` at
+ss_cold (see Test-mode supply ramp at ss_cold).
+
+.. list-table:: ngspice CPU seconds in the CI run of commit 0c767c1, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - modulator
+     - 4550
+     - 4577
+     - 4553
+   * - testmode
+     - 1796
+     - 1851
+     - 1866
+   * - startup
+     - 858
+     - 836
+     - 813
+   * - model
+     - 895
+     - 908
+     - 878
+   * - ring
+     - 481
+     - 485
+     - 334
+   * - ota
+     - 413
+     - 408
+     - 301
+   * - loop
+     - 372
+     -
+     -
+   * - clockgen
+     - 58
+     - 57
+     - 56
+   * - comparator
+     - 4
+     - 4
+     - 4
+   * - match, 30 samples at tt
+     - 3278
+     -
+     -
+   * - comparator, 30 samples at tt
+     - 134
+     -
+     -
+   * - core (signoff/resonator.toml)
+     - 520
+     - 538
+     - 546
+   * - fault cmfb_sense_swap, three corners
+     - 421
+     -
+     -
+   * - fault open_2cf_unit_model, three corners
+     - 1242
+     -
+     -
+   * - fault open_2cf_unit_ring, three corners
+     - 562
+     -
+     -
+   * - fault sequencer_63_decisions, three corners
+     - 0
+     -
+     -
+
+The model bench's figure includes its two OTA decks, comparator, ring and match sample, and the
+modulator bench's its block benches beside the loop deck. The faults group ran each fault's bench at
+all three corners.
+
 Earlier runs
 ~~~~~~~~~~~~
 

@@ -16,45 +16,41 @@ resonator, and each path has its own StrongARM comparator and 1-bit reference-sw
 
 ## Results
 
-Each figure comes from the named bench, run with `signoff sim` or `signoff run` at the corner given.
-"Schematic" means transistors with estimated wire loads. "Schematic core, no wiring" marks the
-whole-circuit benches, in which the comparators, DACs, clock generator and bias carry estimated wire
-loads but the resonator core carries none, because its loads moved into the drawn core for LVS.
-"Extracted" means the drawn core with the capacitance that Magic extracts, and "model" the real-number
-model with block parameters simulated at that corner.
-The whole-circuit benches and the `ota` bench of `signoff/mesring.toml` now simulate the drawn core,
-extracted, but no CI run of that state has been made yet, so the table still gives the figures of the
-last CI run, in which they simulated the core's schematic, labelled as such. Runs of single benches on
-the extracted core are in `doc/design_notes.rst`. There the resized OTA meets its gain and both margins
-at the three corners (67.6, 71.1 and 66.0 degrees of differential margin at tt, ss_cold and ff_hot,
-`signoff sim` of `ota`, extracted). A row that misses its limit stands in
+Every figure below comes from the clean-clone CI run of commit 0c767c1 (`.ci/run`, `signoff run` of
+both configurations), at the corner given. "Extracted core" marks the benches that simulate the drawn
+resonator core from its extraction (Magic, with the parallel fingers merged), with the comparators,
+DACs, clock generator and bias from their schematics. "Schematic" means transistors with estimated wire
+loads, and "model" the real-number model with block parameters simulated at that corner on the
+extracted core. The OTA rows take the worse of OTA A and OTA B. A row that misses its limit stands in
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, has every row with its run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.010 dB | 0.020 dB | 0.002 dB | modulator, schematic core, no wiring |
-| Demodulated I and Q, worse component error | 0.5 dB | 0.149 dB | 0.280 dB | 0.092 dB | modulator, schematic core, no wiring |
-| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 151.0 uW | 116.7 uW | 191.1 uW | modulator, schematic core, no wiring |
-| Model against transistors, demodulated magnitude | 0.3 dB | 0.020 dB | 0.014 dB | 0.018 dB | modulator, model and schematic core, no wiring |
-| SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS, 0.5 % path mismatch | 48 dB (stretch 52 dB) | 54.2 dB | 53.4 dB | 55.9 dB | model |
-| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99849 / 0.99850 | 0.99874 / 0.99875 | 0.99759 / 0.99757 | ring, schematic core, no wiring |
-| Pole radius error of the drawn core alone, worse path | 0.5 % | 0.214 % | 0.196 % | 0.362 % | core, extracted |
-| Ringing centre, distance from fs/4 | 1 % | 0.00003 % | 0.00003 % | 0.00028 % | ring, schematic core, no wiring |
-| OTA DC gain, worst state | 60 dB | 78.6 dB | 81.4 dB | 71.1 dB | ota, schematic |
-| OTA differential phase margin, worst state | 60 deg | 66.5 deg | 71.4 deg | 61.9 deg | ota, schematic |
-| OTA common-mode phase margin | 60 deg | 92.5 deg | 93.3 deg | 91.4 deg | ota, schematic |
-| Start-up, common modes within 20 mV of VCM | 8 us | 0.75 us | 1 us | 1.25 us | startup, schematic core, no wiring |
-| Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | 0.5 % | -0.159 to +0.155 % | | | match, schematic core, no wiring |
-| Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.6, -0.4 | | | loop, schematic core, no wiring |
-| Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, schematic core, no wiring |
-| Comparator delay at 1 mV | 10 ns (5 ns at tt) | 0.54 ns | 1.08 ns | 0.34 ns | comparator, schematic |
-| Comparator offset sigma, 30 samples | 5 mV | 4.25 mV | | | comparator, schematic |
+| Demodulated magnitude error, -6 dBFS at 1.00390625 MHz | 0.2 dB at tt, 0.5 dB at every corner | 0.040 dB | 0.059 dB | 0.046 dB | modulator, extracted core |
+| Demodulated I and Q, worse component error | 0.5 dB | 0.226 dB | 0.380 dB | 0.177 dB | modulator, extracted core |
+| Supply power, clock generator and sequencer included | 220 uW at tt (stretch 120 uW) | 202.5 uW | 160.0 uW | 253.0 uW | modulator, extracted core |
+| Model against transistors, demodulated magnitude | 0.3 dB | 0.044 dB | 0.062 dB | 0.066 dB | modulator, model and extracted core |
+| SNDR in 1 MHz +/- 7.8 kHz, -6 dBFS | 48 dB (stretch 52 dB) | 51.9 dB | 52.8 dB | 52.8 dB | model, parameters from the extracted core |
+| Pole radius per path update, A / B | 0.995 to 1.005 | 0.99862 / 0.99932 | 0.99891 / 0.99953 | 0.99747 / 0.99825 | ring, extracted core |
+| Pole radius error of the drawn core alone, worse path | 0.5 % | 0.137 % | 0.108 % | 0.252 % | core, extracted |
+| Ringing centre, distance from fs/4 | 1 % | 0.0111 % | 0.0099 % | 0.0124 % | ring, extracted core |
+| OTA DC gain, worst state, worse OTA | at least 60 dB | 77.64 dB | 80.15 dB | 71.85 dB | ota, extracted core |
+| OTA differential phase margin, worst state, worse OTA | at least 60 deg | 67.58 deg | 71.13 deg | 65.97 deg | ota, extracted core |
+| OTA common-mode phase margin, worse OTA | at least 60 deg | 89.63 deg | 91.61 deg | 89.32 deg | ota, extracted core |
+| Start-up, common modes within 20 mV of VCM | 8 us | 1.00 us | 0.50 us | 1.25 us | startup, extracted core |
+| Path-to-path CI/CF mismatch, mean +/- 3 sigma of 30 samples | +/-0.5 % | -0.219 to +0.184 % |  |  | match, extracted core |
+| Closed-loop polarity, peak idle state / demodulated sign A, B | 0.6 V / -0.2 | 0.40 V / -0.4 / -0.4 |  |  | loop, extracted core |
+| Test-mode decisions matching + + - - | 64 of 64 | 64 | 64 | 64 | testmode, extracted core |
+| Comparator delay at 1 mV | 10 ns, 5 ns at tt | 0.539 ns | 1.076 ns | 0.340 ns | comparator, schematic |
+| Comparator offset sigma, 30 samples | 5 mV | 4.25 mV |  |  | comparator, schematic |
 | Clock non-overlap, least / most | 3 ns / 12 ns | 5.33 / 7.13 ns | 7.49 / 7.53 ns | 4.20 / 7.71 ns | clockgen, schematic |
 | Early phase lead / sampling skew | 1 ns / 50 ps | 2.89 ns / 0 ps | 3.84 ns / 0 ps | 2.32 ns / 0 ps | clockgen, schematic |
-| Sequencer self-checking bench | 0 failures | 0 | | | logic, RTL in Icarus |
-| Sequencer routing violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 193.5 ns, 0.18 ns | | | flow, stock OpenROAD flow |
+| Sequencer self-checking bench, failures | 0 | 0 |  |  | logic, RTL in Icarus, around the model |
+| Sequencer routing violations | 0 | 0 |  |  | flow, stock OpenROAD flow |
+| Sequencer setup slack, 5 % derate | at least 0 ns | 193.47 ns |  |  | flow, stock OpenROAD flow |
+| Sequencer hold slack, 5 % derate | at least 0 ns | 0.176 ns |  |  | flow, stock OpenROAD flow |
 | Sequencer size | 12 flip-flops, 60 cells | 12 flip-flops, 58 cells | | | `make build` (Yosys) |
-| Drawn core DRC and LVS | clean | clean, 336,879 um2 | | | signoff/resonator.toml |
+| Drawn core DRC and LVS | clean | clean, 365,820 um2 | | | signoff/resonator.toml |
 
 The modulator bench
 simulates the analog loop with tie cells in place of the clock-gated sequencer and adds the sequencer's
@@ -64,20 +60,20 @@ the OTA testbench, which opens each OTA's loops in the extracted core in turn, i
 integrating and clear states of its path. The model's SNDR carries
 about 1 dB of spread from run to run, because a one-bit loop of this order is tonal.
 
-Every figure above is from the clean-clone CI run of commit 0c50a2e (`signoff run`), whose circuit
-and benches are the ones committed, except the drawn core's rows, which come from the same run's
-`signoff/resonator.toml` (extracted), and the sequencer's size from Yosys. Supply current of each block over the 512-sample
-window, from the same modulator runs (schematic):
+Supply current of each block over the 512-sample window, from the same run's modulator bench
+(extracted core), and of each OTA from its `ota` bench:
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Resonator, both OTAs and the switches | 103.13 uA | 86.87 uA | 118.36 uA |
-| Comparators A and B | 0.30 uA | 0.24 uA | 0.41 uA |
-| DAC logic A and B | 1.71 uA | 1.45 uA | 2.16 uA |
-| Clock generator | 5.39 uA | 4.35 uA | 7.84 uA |
+| OTA A / OTA B, each (ota bench) | 71.0 / 71.0 uA | 61.9 / 61.9 uA | 79.9 / 79.9 uA |
+| Resonator, both OTAs and the switches | 142.52 uA | 123.69 uA | 161.33 uA |
+| Comparators A and B | 0.29 uA | 0.24 uA | 0.40 uA |
+| DAC logic A and B | 2.25 uA | 1.95 uA | 2.76 uA |
+| Clock generator | 8.40 uA | 7.07 uA | 11.14 uA |
 | Bias | 15.06 uA | 15.02 uA | 15.10 uA |
 | Sequencer, idle | 0.20 uA | 0.13 uA | 0.87 uA |
 | Output drivers and tie cells | 0.03 uA | 0.02 uA | 0.05 uA |
+| Supply power | 202.5 uW | 160.0 uW | 253.0 uW |
 
 ## Use
 
