@@ -1361,7 +1361,10 @@ schematic OTA's deck is gone. ``signoff sim`` of ``ota``, extracted:
      - 127.3 / 126.6
 
 The two OTAs agree within 0.12 degrees and 0.01 dB, so the drawing of the two paths does not split
-them. OTA A's gain at tt reads 77.64 dB here against 77.91 dB before. No device changed: the
+them. Against the design's own aims of 62 degrees in every state, an integrating crossing of 7 MHz and
+200 uW at tt, the margins are met, while the crossing misses at tt and ff_hot (6.88 and 6.63 MHz) and
+the supply power is 202.5 uW at tt (CI run of commit 0c767c1), so neither aim is met. Design review rows
+38 and 39 give the reasons. OTA A's gain at tt reads 77.64 dB here against 77.91 dB before. No device changed: the
 integrating state's summing nodes settle at 0.617 V in this run and at 0.589 V in the earlier one,
 depending on the path that ngspice takes to the operating point, because about 11 nA leaves each
 summing node through the bench's 1 MOhm DC path. That state has the lowest gain of the three, so the

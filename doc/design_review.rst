@@ -459,7 +459,8 @@ A clean-clone CI run of commit 65ff6ef and a reading of the whole record found t
      - serious
      - The deck measures only a loop that falls through 0 dB and refuses to measure when the common
        modes leave VCM, and the bench then exits with no figure, which fails the row.
-     - Fault ``cmfb_sense_swap`` on row ``ota_cm_phase_margin``.
+     - Fault ``cmfb_sense_swap`` on row ``ota_cm_phase_margin``, caught in the clean-clone CI run of
+       commit 0c767c1.
    * - 44
      - The model took its OTA gain and noise from the schematic OTA's bench while its ring deck ran the
        drawn core, and the two OTA decks kept the same body twice.
