@@ -687,7 +687,7 @@ time points at tt, ss_cold and ff_hot, 19 to 20 % of them rejected.
 Run of both drawn OTAs
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The clean-clone CI run of commit 0c767c1 (``.ci/run``, empty HOME, read-only shared folder beside it,
+The clean-clone CI run of commit 0c767c1 (``.ci/run``, empty HOME, a copy of the shared folder beside it,
 eight cores) passed with exit 0 in 76 minutes: SIGNOFF PASS for ``signoff/mesring.toml`` (29 of 29 spec
 items, 4 of 4 faults caught) and for ``signoff/resonator.toml``. The spec group of
 ``signoff/mesring.toml`` took 4063 s and its faults group 500 s, 8.3 minutes against the aim of 8. Every
